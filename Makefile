@@ -1,0 +1,64 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+CORNER ?= tt
+VDD ?=
+T ?=
+SEEDS ?= 30
+
+# Short process names map onto the named corners of the specification
+corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
+AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
+
+.PHONY: all setup build typ corners mc check test stimulus clean
+
+all: build
+
+# SET-UP
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+setup: build/.setup
+
+# LOGIC FOR D_COSIM
+build/stadac_decoder.vvp: rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v \
+		rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cosim.sv
+
+build: build/.setup build/stadac_decoder.vvp
+
+# STIMULUS FILES, COMMITTED
+stimulus: build/.setup
+	$(PYTHON) -m stadac_measure.stimulus
+
+# SIMULATION
+typ: build
+	signoff sim signoff/stadac.toml sine --corner tt -j 1
+
+corners: build
+	@test -n "$(call corner_name,$(CORNER))" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
+	signoff sim signoff/stadac.toml sine --corner $(call corner_name,$(CORNER)) $(AT) -j 1
+
+mc: build
+	@test -n "$(call corner_name,$(CORNER))" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
+	signoff sim signoff/stadac.toml static --corner $(call corner_name,$(CORNER)) $(AT) --samples $(SEEDS) -j $(JOBS) \
+		--out build/mc | tee build/mc.log
+	$(PYTHON) -m stadac_measure.worst build/mc.log
+
+# CHECKS
+test: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

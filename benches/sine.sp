@@ -1,0 +1,22 @@
+stadac sine, 512-sample coherent full-scale sine of 59 cycles
+
+.include fixture.sp
+.include cosim/decoder.sp
+.include ../tests/cases/codes_sine.sp
+.include ../cells/stadac_analog.sp
+
+* POWER-DOWN
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* MACRO
+xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
++ t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
++ t18 t19 ioutp ioutn stadac_analog
+
+.control
+save v(ioutp) v(ioutn)
+tran 1n 26177n
+wrdata out.txt v(ioutp) v(ioutn)
+.endc
+.end

@@ -1,0 +1,34 @@
+stadac start-up, supplies ramped from 0 V with power-down low and code 255 applied
+
+.include fixture.sp
+.include cosim/decoder.sp
+.include ../cells/stadac_analog.sp
+
+* SUPPLY RAMP, 1 US FROM 0.1 US
+.param supply_at_zero=0 ramp_start=0.1u ramp_time=1u
+
+* POWER-DOWN
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* CODE 255 HELD
+vd0 d0 0 {dvdd}
+vd1 d1 0 {dvdd}
+vd2 d2 0 {dvdd}
+vd3 d3 0 {dvdd}
+vd4 d4 0 {dvdd}
+vd5 d5 0 {dvdd}
+vd6 d6 0 {dvdd}
+vd7 d7 0 {dvdd}
+
+* MACRO
+xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
++ t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
++ t18 t19 ioutp ioutn stadac_analog
+
+.control
+save v(ioutp) v(ioutn) v(avdd)
+tran 1n 7.1u
+wrdata out.txt v(ioutp) v(ioutn) v(avdd)
+.endc
+.end

@@ -1,0 +1,32 @@
+stadac wake-up from power-down with code 255 applied
+
+.include fixture.sp
+.include cosim/decoder.sp
+.include ../cells/stadac_analog.sp
+
+* POWER-DOWN
+* Falls at 1 us, after the parked state has settled
+vpd pd_source 0 pwl(0 {dvdd} 1u {dvdd} 1.0002u 0)
+rpd pd_source pd 1k
+
+* CODE 255 HELD
+vd0 d0 0 {dvdd}
+vd1 d1 0 {dvdd}
+vd2 d2 0 {dvdd}
+vd3 d3 0 {dvdd}
+vd4 d4 0 {dvdd}
+vd5 d5 0 {dvdd}
+vd6 d6 0 {dvdd}
+vd7 d7 0 {dvdd}
+
+* MACRO
+xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
++ t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
++ t18 t19 ioutp ioutn stadac_analog
+
+.control
+save v(ioutp) v(ioutn) v(pd)
+tran 1n 7u
+wrdata out.txt v(ioutp) v(ioutn) v(pd)
+.endc
+.end

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below
+was worked as a concrete failing case, checked against the PDK's device models, and its fix folded into the plan. The last
+column names the bench or run that covers the finding now, or the later work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - pfet_01v8 has \|Vt\| of 0.99 V at tt and 1.12 V at ss, -40 C. With pfet_01v8 cascodes and switches the cascode
+       gate would sit below VSS at ss_cold, the switch would pass nothing until its common node reached about 1.1 V, and
+       the source would fall into triode (output resistance near 5 MOhm, INL about 1.6 LSB).
+     - serious
+     - The matched source stays pfet_01v8 (W/L 5/4, W L of 20 um2). Cascode and switches are pfet_01v8_lvt, the switch
+       pair sits in its own n-well on its common node, and the driver crosses its gates low.
+     - ``function`` at every corner prints the crossing voltage, the common-node excursion and the source's Vsd less
+       Vdsat. ``static`` at every corner with 30 seeds.
+   * - R2
+     - A cascode bias made of a unit into a diode stack sits one nfet Vgs above VSS (0.63 V at ss_cold) and moves
+       opposite to what the array needs, so the cascode is below threshold at ss_cold.
+     - serious
+     - VCASC comes from a diode-connected pfet_01v8_lvt referenced to AVDD and drawn by an NMOS mirror of an
+       uncascoded unit on VBP (stadac_casbias).
+     - ``static``, ``function`` and ``startup`` at every corner.
+   * - R3
+     - A pfet_01v8 input pair at 0.5 V common mode needs its tail near 1.75 V, above AVDD at ss_cold, so the tail
+       current and the loop collapse. VBP must also reach 0.15 to 0.3 V.
+     - serious
+     - pfet_01v8_lvt input pair in its own n-well tied to the tail, and an output stage that reaches 0.1 V
+       (stadac_refamp).
+     - ``loop`` (prints the tail's Vsd margin) and ``wakeup`` at every corner.
+   * - R4
+     - VBP parked at AVDD must fall about 1.45 V at ss_cold. At a 1 MHz loop the amplifier slews 0.3 to 0.4 V/us, so
+       wake-up takes 5 to 6 us against the 3 us limit.
+     - serious
+     - The amplifier's output stage is sized to slew 2.5 V/us or more at ss_cold. VBP is parked at AVDD in power-down,
+       so the pfet_01v8 sources cut the array where leakage is lowest.
+     - ``wakeup`` at every corner, ss_cold_rhigh included. ``standby`` at ff_hot.
+   * - R5
+     - The decoder's register and synchroniser flip-flops clock through power-down, about 4.9 uA at 1.98 V against
+       the 5 uA limit. The d_cosim logic draws no current, so a bench would pass while the macro fails.
+     - serious
+     - The register clock passes sky130_fd_sc_hd__dlclkp, enabled by the synchronised release. ``standby`` and
+       ``power`` must run the routed gate netlist on the PDK's transistor cells, so both rows stay pending until the
+       flow exists.
+     - ``standby`` at ff_hot and ``power`` at tt, pending. Later work: the logic flow and its gate netlist.
+   * - R6
+     - The fault meant to move a model figure (crossed switch gates of one NSB cell) leaves model_inl passing when the
+       model's cell currents come from the same faulty netlist.
+     - serious
+     - The model reads each cell's current independent of its steering (the sum of its switch pair's currents).
+     - Later work: the model bench and its planted fault, listed as pending.
+   * - R7
+     - res_high_po spans 277 to 370 Ohm/sq with tc1 of +0.51e-3/K, so full scale reaches 1.21 mA at ss, -40 C with the
+       resistor low, and the output reaches 0.6 V where 0.5 V was assumed.
+     - minor
+     - ss_cold takes resistors and capacitors low, a fourth corner ss_cold_rhigh takes them high, ff_hot takes them
+       low. Headroom is budgeted at 0.6 V.
+     - Every row at every corner. ``static`` prints the full-scale current.
+   * - R8
+     - The 512-sample whole-macro sine is estimated at 9 to 38 CPU minutes, and the whole CI at 16 to 40 minutes.
+     - minor
+     - The sine run starts from the DC operating point, saves only the outputs, and its measured CPU time sets its
+       ``minutes``. The static sweep stays a DC sweep.
+     - CI time printed by ``.ci/run``.
+   * - R9
+     - The static bench sets the driver inputs from the bench, not through the flip-flops.
+     - minor
+     - No change. A clocked flip-flop has no DC state, and a transient staircase of 256 codes over 120 seeded runs
+       would take hours. The flip-flops run in every transient bench.
+     - ``function`` at every corner bounds the settled-sample error.
+   * - R10
+     - The ideal 8-bit SFDR of the 512-sample, 59-cycle record is 62.6 dBc, so quantization alone leaves 6.6 dB over
+       the 56 dBc limit.
+     - minor
+     - Kept. The record is not shortened.
+     - ``sine`` at tt (sine_typ).

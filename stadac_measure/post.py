@@ -1,0 +1,180 @@
+"""Figures of each bench from what its deck wrote, printed as `name = number`.
+
+Run as `python3 -m stadac_measure.post BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import stimulus
+from .errors import MeasureError
+from .fit import settled_error
+from .linearity import inl_dnl
+from .settling import settling_time
+from .spectrum import resample, sfdr
+from .stability import phase_margin
+from .waves import read_wrdata
+
+LOAD_OHMS = 500.0
+POINTS_PER_PERIOD = 8     # continuous output resampled for the spectrum
+SETTLE_BAND_LSB = 0.5
+
+
+def worst(values):
+    """The entry of largest magnitude, as a positive number."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("nothing to take the worst of, or a value is nan")
+    return float(np.max(np.abs(values)))
+
+
+def at(time, value, when):
+    time = np.asarray(time)
+    when = np.atleast_1d(when)
+    if when.min() < time[0] or when.max() > time[-1]:
+        raise MeasureError(f"a sample time lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return np.interp(when, time, value)
+
+
+def static(folder):
+    waves = read_wrdata(folder / "out.txt", ["p", "n"])
+    codes, positive = waves["p"]
+    if len(codes) != 256 or np.any(np.abs(codes - np.arange(256)) > 1e-6):
+        raise MeasureError("the sweep must hold codes 0 to 255 in steps of 1")
+    inl, dnl = inl_dnl(positive - waves["n"][1])
+    return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3}
+
+
+def sine(folder):
+    waves = read_wrdata(folder / "out.txt", ["p", "n"])
+    time, positive = waves["p"]
+    record = resample(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD), stimulus.PERIOD,
+                      stimulus.SINE_SAMPLES, POINTS_PER_PERIOD)
+    return {"sfdr_dbc": sfdr(record, stimulus.SINE_CYCLES, stimulus.SINE_SAMPLES // 2)}
+
+
+def crossings(time, first, second):
+    """Voltages at which two waveforms cross."""
+    difference = first - second
+    index = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)
+    share = difference[index] / (difference[index] - difference[index + 1])
+    return first[index] + share * (first[index + 1] - first[index])
+
+
+def excursion(time, value, edges, before=1e-9, after=20e-9):
+    """Largest move of a node beyond the span of its settled values either side of each edge."""
+    largest = 0.0
+    for edge in edges:
+        window = (time >= edge - before) & (time <= edge + after)
+        ends = at(time, value, [edge - before, edge + after])
+        inside = value[window]
+        largest = max(largest, inside.max() - ends.max(), ends.min() - inside.min())
+    return largest
+
+
+def function(folder):
+    names = [f"{kind}{cell}" for cell in range(20) for kind in ("gp", "gn", "c")]
+    waves = read_wrdata(folder / "out.txt", ["p", "n", "avdd", "source", "vdsat"])
+    cells = read_wrdata(folder / "cells.txt", names)
+    time, positive = waves["p"]
+    codes = stimulus.with_lead(stimulus.function_codes())
+    played = range(stimulus.LEAD, len(codes))
+    samples = at(time, positive - waves["n"][1], [stimulus.sample_time(k) for k in played])
+    error, lsb = settled_error([codes[k] for k in played], samples)
+    start = stimulus.record_start(stimulus.LEAD)
+    edges = [stimulus.record_start(k) for k in played]
+    cross, moved = [], []
+    for cell in range(20):
+        cell_time = cells[f"gp{cell}"][0]
+        late = cell_time >= start
+        cross += list(crossings(cell_time[late], cells[f"gp{cell}"][1][late], cells[f"gn{cell}"][1][late]))
+        moved.append(excursion(cell_time, cells[f"c{cell}"][1], edges))
+    if not cross:
+        raise MeasureError("no switch gate pair crossed during the record")
+    sample_times = [stimulus.sample_time(k) for k in played]
+    source_vsd = at(time, waves["avdd"][1] - waves["source"][1], sample_times)
+    vdsat = np.abs(at(time, waves["vdsat"][1], sample_times))
+    return {"err_lsb": error, "lsb_mv": abs(lsb) * 1e3, "cross_v": max(cross), "cnode_excursion_v": max(moved),
+            "source_margin_v": float(np.min(source_vsd - vdsat))}
+
+
+def settle_from(time, value, start):
+    """Settling of the final level within half an LSB, the final level being code 255 on IOUTP."""
+    final = value[time >= time[-1] - 300e-9].mean()
+    return settling_time(time, value, start, final, SETTLE_BAND_LSB * final / 255)
+
+
+def wakeup(folder):
+    waves = read_wrdata(folder / "out.txt", ["p", "n", "pd"])
+    time, positive = waves["p"]
+    pd = waves["pd"][1]
+    falling = np.flatnonzero((pd[:-1] > pd.max() / 2) & (pd[1:] <= pd.max() / 2))
+    if not len(falling):
+        raise MeasureError("power-down never falls")
+    return {"t_wake_us": settle_from(time, positive, time[falling[0] + 1]) * 1e6}
+
+
+def startup(folder):
+    waves = read_wrdata(folder / "out.txt", ["p", "n", "avdd"])
+    time, positive = waves["p"]
+    supply = waves["avdd"][1]
+    reached = np.flatnonzero(supply >= supply[-1] * (1 - 1e-4))
+    if not len(reached) or reached[0] == 0:
+        raise MeasureError("the supply does not ramp to its final value")
+    return {"t_start_us": settle_from(time, positive, time[reached[0]]) * 1e6}
+
+
+def average(time, value, start, stop):
+    window = (time >= start) & (time <= stop)
+    if stop > time[-1] or start < time[0] or window.sum() < 2:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    grid = np.concatenate(([start], time[window], [stop]))
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def standby(folder):
+    waves = read_wrdata(folder / "out.txt", ["avdd", "dvdd"])
+    time = waves["avdd"][0]
+    start, stop = 1e-6, 1e-6 + 20 * stimulus.PERIOD
+    current = -(waves["avdd"][1] + waves["dvdd"][1])
+    return {"i_ua": average(time, current, start, stop) * 1e6}
+
+
+def power(folder):
+    waves = read_wrdata(folder / "out.txt", ["avdd", "dvdd", "iavdd", "idvdd"])
+    time = waves["avdd"][0]
+    drawn = -(waves["avdd"][1] * waves["iavdd"][1] + waves["dvdd"][1] * waves["idvdd"][1])
+    start = stimulus.record_start(stimulus.LEAD)
+    return {"p_mw": average(time, drawn, start, start + stimulus.POWER_SAMPLES * stimulus.PERIOD) * 1e3}
+
+
+def loop(folder):
+    waves = read_wrdata(folder / "out.txt", ["real", "imag"])
+    frequency, real = waves["real"]
+    margin, unity = phase_margin(frequency, real + 1j * waves["imag"][1])
+    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
+BENCHES = {bench.__name__: bench for bench in (static, sine, function, wakeup, startup, standby, power, loop)}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
+        raise SystemExit(f"usage: python3 -m stadac_measure.post {{{','.join(BENCHES)}}} [FOLDER]")
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise SystemExit("no run folder: give one or set SIGNOFF_DIR")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"Error: {arguments[0]}: {error}")
+        raise SystemExit(1) from None
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,242 @@
+import math
+
+import numpy as np
+import pytest
+
+from stadac_measure import MeasureError, inl_dnl, phase_margin, read_wrdata, settled_error, settling_time, sfdr
+from stadac_measure.post import worst
+from stadac_measure.spectrum import resample
+
+
+# LINEARITY
+
+def test_inl_dnl_of_a_bump():
+    levels = 2.0 * np.arange(256) + 5.0
+    levels[100] += 2.0 * 0.3
+    inl, dnl = inl_dnl(levels)
+    assert inl[100] == pytest.approx(0.3)
+    assert dnl[99] == pytest.approx(0.3)
+    assert dnl[100] == pytest.approx(-0.3)
+    assert np.abs(np.delete(inl, 100)).max() == pytest.approx(0.0, abs=1e-12)
+    assert len(dnl) == 255
+
+
+def test_inl_of_a_bow_with_falling_output():
+    codes = np.arange(256)
+    bow = 0.8 * codes * (255 - codes) / (127.5 * 127.5)
+    inl, _ = inl_dnl(-(codes + bow) * 1e-3)
+    assert inl.max() == pytest.approx(0.8, abs=1e-3)
+    assert inl[0] == inl[-1] == 0
+
+
+@pytest.mark.parametrize("levels", [[], [1.0, 2.0], [1.0, 1.0, 1.0], [0.0, float("nan"), 2.0], [[0.0, 1.0, 2.0]]])
+def test_inl_refuses_bad_levels(levels):
+    with pytest.raises(MeasureError):
+        inl_dnl(levels)
+
+
+@pytest.mark.parametrize("values, expected", [([0.2, -0.5], 0.5), ([-0.5, 0.2], 0.5), ([0.6, -0.5], 0.6), ([-0.5, 0.6], 0.6)])
+def test_worst_is_the_largest_magnitude_in_either_order(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+# SPECTRUM
+
+def tone(bins_and_amplitudes, count=4096):
+    n = np.arange(count)
+    return sum(amplitude * np.sin(2 * np.pi * k * n / count + 0.3 * k) for k, amplitude in bins_and_amplitudes)
+
+
+def test_sfdr_of_a_third_harmonic():
+    assert sfdr(tone([(59, 1.0), (177, 1e-3)]), 59) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("spurs", [[(100, 10 ** (-70 / 20)), (200, 10 ** (-65 / 20))], [(100, 10 ** (-65 / 20)), (200, 10 ** (-70 / 20))]])
+def test_sfdr_takes_the_larger_spur_in_either_order(spurs):
+    assert sfdr(tone([(59, 1.0), *spurs]), 59) == pytest.approx(65.0, abs=0.01)
+
+
+def test_sfdr_ignores_spurs_above_the_last_bin():
+    record = tone([(59, 1.0), (177, 1e-3), (300, 1e-1)])
+    assert sfdr(record, 59, 256) == pytest.approx(60.0, abs=0.01)
+    assert sfdr(record, 59) == pytest.approx(20.0, abs=0.01)
+
+
+def test_sfdr_ignores_dc():
+    assert sfdr(tone([(59, 1.0), (177, 1e-3)]) + 5.0, 59) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("record, signal_bin", [(np.full(64, np.nan), 5), (np.ones(4), 1), (tone([(59, 1.0)]), 0), (tone([(59, 1.0)]), 3000)])
+def test_sfdr_refuses_bad_records(record, signal_bin):
+    with pytest.raises(MeasureError):
+        sfdr(record, signal_bin)
+
+
+def test_resample_of_a_ramp():
+    time = np.linspace(0, 1e-6, 11)
+    samples = resample(time, 2 * time, 0.1e-6, 0.2e-6, 3, 2)
+    assert samples == pytest.approx(2 * np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6]) * 1e-6)
+
+
+def test_resample_refuses_a_window_past_the_run():
+    with pytest.raises(MeasureError):
+        resample([0, 1e-6], [0, 1], 0.5e-6, 0.2e-6, 4, 1)
+
+
+# SETTLING
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_an_exponential_from_either_side(sign):
+    time = np.linspace(0, 20e-6, 200001)
+    value = np.where(time < 1e-6, 0, 1 - sign * np.exp(-(time - 1e-6) / 1e-6))
+    assert settling_time(time, value, 1e-6, 1.0, 1e-3) == pytest.approx(1e-6 * math.log(1000), rel=1e-3)
+
+
+def test_settling_already_inside():
+    assert settling_time([0, 1, 2], [1.0, 1.0, 1.0], 0.5, 1.0, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("time, value, start", [([0, 1, 2], [0, 0, 0], 0), ([0, 1], [1, 1], 5), ([0, 1, 2], [1, 1], 0)])
+def test_settling_refuses(time, value, start):
+    with pytest.raises(MeasureError):
+        settling_time(time, value, start, 1.0, 0.1)
+
+
+# SETTLED SAMPLES
+
+def test_settled_error_of_one_bad_sample():
+    codes = np.arange(256)
+    samples = 0.002 * codes + 0.1
+    samples[40] += 0.002 * 0.5
+    error, lsb = settled_error(codes, samples)
+    assert lsb == pytest.approx(0.002, rel=1e-3)
+    assert error == pytest.approx(0.5, abs=0.01)
+
+
+def test_settled_error_removes_gain_and_offset():
+    codes = np.array([0, 255, 16, 15, 128])
+    error, lsb = settled_error(codes, -3e-3 * codes + 0.7)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert lsb == pytest.approx(-3e-3)
+
+
+@pytest.mark.parametrize("codes, samples", [([1, 1, 1], [0.1, 0.2, 0.3]), ([0, 1], [0.0]), ([0, 1, 2], [0.0, np.nan, 1.0]), ([0, 1, 2], [1.0, 1.0, 1.0])])
+def test_settled_error_refuses(codes, samples):
+    with pytest.raises(MeasureError):
+        settled_error(codes, samples)
+
+
+# STABILITY
+
+def two_pole(frequency, gain=1e4, first=100.0, second=1e6):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(0, 9, 2000)
+    margin, unity = phase_margin(frequency, two_pole(frequency))
+    # Unity gain and its phase solved directly by bisection.
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle)) > 1 else (low, middle)
+    assert unity == pytest.approx(low, rel=2e-3)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(two_pole(low))), abs=0.2)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_refuses_a_positive_loop():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -two_pole(frequency))
+
+
+@pytest.mark.parametrize("frequency, gain", [([10.0, 1.0], [10, 0.1]), ([1.0, 10.0], [10, 5]), ([1.0, 10.0], [0.5, 0.1]), ([1.0], [10])])
+def test_phase_margin_refuses(frequency, gain):
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, np.asarray(gain, dtype=complex))
+
+
+# READING
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" 0.0 1.0 0.0 2.0\n 1e-9 1.5 1e-9 2.5\n")
+    waves = read_wrdata(path, ["a", "b"])
+    assert list(waves["b"][1]) == [2.0, 2.5]
+    assert list(waves["a"][0]) == [0.0, 1e-9]
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n", "0 1 0 x\n", "0 nan 0 1\n"])
+def test_read_wrdata_refuses(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+# BENCH FIGURES
+
+from stadac_measure import post  # noqa: E402
+
+
+def test_crossings_of_two_ramps():
+    time = np.linspace(0, 1, 11)
+    rising, falling = 1.8 * time, 1.8 * (1 - time) - 0.4
+    assert post.crossings(time, rising, falling) == pytest.approx([0.7])
+    assert post.crossings(time, falling, rising) == pytest.approx([0.7])
+
+
+def test_excursion_beyond_the_settled_span():
+    time = np.linspace(0, 40e-9, 4001)
+    # Steps from 0.8 V to 0.7 V at 10 ns with a dip to 0.5 V
+    value = np.where(time < 10e-9, 0.8, 0.7) - 0.2 * np.exp(-((time - 12e-9) / 1e-9) ** 2)
+    assert post.excursion(time, value, [10e-9]) == pytest.approx(0.2, abs=1e-3)
+    assert post.excursion(time, 1.5 - value, [10e-9]) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_average_of_a_square_wave_over_whole_periods():
+    time = np.linspace(0, 1e-6, 100001)
+    value = np.where((time % 50e-9) < 25e-9, 3e-3, 1e-3)
+    assert post.average(time, value, 0.1e-6, 0.6e-6) == pytest.approx(2e-3, rel=1e-3)
+
+
+def write_static(folder, levels_p, levels_n):
+    rows = [f"{code} {p} {code} {n}" for code, (p, n) in enumerate(zip(levels_p, levels_n))]
+    (folder / "out.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_static_figures(tmp_path):
+    lsb = 1e-3 / 255 * 500
+    positive = lsb * np.arange(256)
+    positive[128] += 0.4 * lsb          # 0.2 LSB of the differential step
+    write_static(tmp_path, positive, lsb * (255 - np.arange(256)))
+    figures = post.static(tmp_path)
+    assert figures["inl_lsb"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["full_scale_ma"] == pytest.approx(1.0)
+
+
+def test_static_refuses_a_short_sweep(tmp_path):
+    write_static(tmp_path, np.arange(200.0), np.arange(200.0))
+    with pytest.raises(MeasureError):
+        post.static(tmp_path)
+
+
+def test_main_fails_on_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "out.txt").write_text("0 1 0 ?\n")
+    with pytest.raises(SystemExit) as stop:
+        post.main(["static", str(tmp_path)])
+    assert stop.value.code == 1
+    assert "Error" in capsys.readouterr().out

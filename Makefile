@@ -28,7 +28,7 @@ setup: build/.setup
 # LOGIC FOR D_COSIM
 build/stadac_decoder.vvp: rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s stadac_decoder_cosim -o $@ \
 		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v \
 		rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cosim.sv
 
@@ -50,7 +50,7 @@ mc: build
 	@test -n "$(call corner_name,$(CORNER))" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
 	signoff sim signoff/stadac.toml static --corner $(call corner_name,$(CORNER)) $(AT) --samples $(SEEDS) -j $(JOBS) \
 		--out build/mc | tee build/mc.log
-	$(PYTHON) -m stadac_measure.worst build/mc.log
+	$(PYTHON) -m stadac_measure.worst build/mc $(SEEDS)
 
 # CHECKS
 test: build/.setup

@@ -6,6 +6,7 @@ import pytest
 from stadac_measure import MeasureError, inl_dnl, phase_margin, read_wrdata, settled_error, settling_time, sfdr
 from stadac_measure.post import worst
 from stadac_measure.spectrum import resample
+from stadac_measure.worst import worst_of
 
 
 # LINEARITY
@@ -240,3 +241,56 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys):
         post.main(["static", str(tmp_path)])
     assert stop.value.code == 1
     assert "Error" in capsys.readouterr().out
+
+
+
+# WORST OF A MISMATCH RUN
+
+def write_samples(folder, figures):
+    for number, (dnl, inl) in figures.items():
+        run = folder / "spec" / "static" / f"ss_cold_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"Done\ndnl_lsb = {dnl}\ninl_lsb = {inl}\nfull_scale_ma = 1.2\n")
+
+
+@pytest.mark.parametrize("figures, dnl, inl", [
+    ({1: (0.1, 0.4), 2: (0.3, 0.2)}, (0.3, 2), (0.4, 1)),
+    ({1: (0.3, 0.2), 2: (0.1, 0.4)}, (0.3, 1), (0.4, 2)),
+    ({1: (-0.1, 0.2), 10: (0.05, -0.6), 2: (0.08, 0.1)}, (0.1, 1), (0.6, 10)),
+])
+def test_worst_of_samples_in_either_order(tmp_path, figures, dnl, inl):
+    write_samples(tmp_path, figures)
+    samples, worst = worst_of(tmp_path, len(figures))
+    assert sorted(samples) == sorted(figures)
+    assert worst["dnl_lsb"][0] == pytest.approx(dnl[0]) and worst["dnl_lsb"][1] == dnl[1]
+    assert worst["inl_lsb"][0] == pytest.approx(inl[0]) and worst["inl_lsb"][1] == inl[1]
+
+
+def test_worst_of_refuses_a_missing_sample(tmp_path):
+    write_samples(tmp_path, {1: (0.1, 0.2), 2: (0.1, 0.2)})
+    with pytest.raises(MeasureError, match="3 expected"):
+        worst_of(tmp_path, 3)
+
+
+def test_worst_of_refuses_an_empty_run(tmp_path):
+    with pytest.raises(MeasureError, match="no static sample runs"):
+        worst_of(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("dnl_lsb = 0.1\nfull_scale_ma = 1\n", "no inl_lsb"),
+    ("dnl_lsb = 0.1\ninl_lsb = nothing\nfull_scale_ma = 1\n", "not a number"),
+    ("Error: static: the sweep must hold codes 0 to 255\n", "no dnl_lsb"),
+])
+def test_worst_of_refuses_a_garbled_log(tmp_path, text, message):
+    write_samples(tmp_path, {1: (0.1, 0.2)})
+    (tmp_path / "spec" / "static" / "ss_cold_sample_1" / "post.log").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        worst_of(tmp_path)
+
+
+def test_worst_of_refuses_a_missing_log(tmp_path):
+    write_samples(tmp_path, {1: (0.1, 0.2)})
+    (tmp_path / "spec" / "static" / "ss_cold_sample_1" / "post.log").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        worst_of(tmp_path)

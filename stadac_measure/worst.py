@@ -1,0 +1,72 @@
+"""Worst static linearity over the seeds of a mismatch run of `signoff sim ... static --samples N`.
+
+Run as `python3 -m stadac_measure.worst FOLDER`, the folder being the run's --out.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+from .errors import MeasureError
+
+FIGURES = ("dnl_lsb", "inl_lsb", "full_scale_ma")
+LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(log):
+    """The `name = number` lines of one post-processing log."""
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) in FIGURES:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{log}: {line.strip()!r} is not a number") from None
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
+def sample_number(run):
+    match = re.search(r"sample_(\d+)$", run.name)
+    if not match:
+        raise MeasureError(f"{run}: not a sample's run folder")
+    return int(match.group(1))
+
+
+def worst_of(folder, expected=None):
+    """Figures of every sample, and for DNL and INL the worst magnitude with its sample."""
+    runs = sorted(Path(folder).glob("spec/static/*sample_*"), key=sample_number)
+    if not runs:
+        raise MeasureError(f"{folder}: no static sample runs")
+    if expected is not None and len(runs) != expected:
+        raise MeasureError(f"{folder}: {len(runs)} sample runs, {expected} expected")
+    samples = {sample_number(run): read_figures(run / "post.log") for run in runs}
+    worst = {}
+    for name in ("dnl_lsb", "inl_lsb"):
+        sample = max(samples, key=lambda number: abs(samples[number][name]))
+        worst[name] = (abs(samples[sample][name]), sample)
+    return samples, worst
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        raise SystemExit("usage: python3 -m stadac_measure.worst FOLDER [SAMPLES]")
+    try:
+        samples, worst = worst_of(arguments[0], int(arguments[1]) if len(arguments) == 2 else None)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        raise SystemExit(1) from None
+    scales = [figures["full_scale_ma"] for figures in samples.values()]
+    print(f"samples = {len(samples)}")
+    for name, (value, sample) in worst.items():
+        print(f"worst_{name} = {value:.4g} (sample {sample})")
+    print(f"full_scale_ma = {min(scales):.4g} to {max(scales):.4g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -15,6 +15,7 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 + t18 t19 ioutp ioutn stadac_analog
 
 .control
+set num_threads=1
 save v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xarray.s_c00_u00) @m.xdut.xcore.xarray.xs_c00_u00.msky130_fd_pr__pfet_01v8[vdsat]
 save v(xdut.xcore.gp0) v(xdut.xcore.gn0) v(xdut.xcore.c0)
 save v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.c1)

@@ -15,6 +15,7 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 + t18 t19 ioutp ioutn stadac_analog
 
 .control
+set num_threads=1
 save v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 tran 1n 8577n
 wrdata out.txt v(avdd) v(dvdd) i(vavdd) i(vdvdd)

@@ -102,6 +102,7 @@ xdut avdd dvdd vss pd vref q0 q1 q2 q3 q4 q5 q6
 + qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 ioutp ioutn stadac_core
 
 .control
+set num_threads=1
 dc vcode 0 255 1
 wrdata out.txt v(ioutp) v(ioutn)
 .endc

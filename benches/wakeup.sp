@@ -25,6 +25,7 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 + t18 t19 ioutp ioutn stadac_analog
 
 .control
+set num_threads=1
 save v(ioutp) v(ioutn) v(pd)
 tran 1n 7u
 wrdata out.txt v(ioutp) v(ioutn) v(pd)

@@ -42,9 +42,11 @@ def at(time, value, when):
 def static(folder):
     waves = read_wrdata(folder / "out.txt", ["p", "n"])
     codes, positive = waves["p"]
-    if len(codes) != 256 or np.any(np.abs(codes - np.arange(256)) > 1e-6):
-        raise MeasureError("the sweep must hold codes 0 to 255 in steps of 1")
-    inl, dnl = inl_dnl(positive - waves["n"][1])
+    whole = np.abs(codes - np.round(codes)) < 1e-3
+    if whole.sum() != 256 or np.any(np.round(codes[whole]) != np.arange(256)):
+        raise MeasureError("the sweep must hold codes 0 to 255, each once, in rising order")
+    positive = positive[whole]
+    inl, dnl = inl_dnl(positive - waves["n"][1][whole])
     return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3}
 
 

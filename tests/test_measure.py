@@ -294,3 +294,16 @@ def test_worst_of_refuses_a_missing_log(tmp_path):
     (tmp_path / "spec" / "static" / "ss_cold_sample_1" / "post.log").unlink()
     with pytest.raises(MeasureError, match="missing"):
         worst_of(tmp_path)
+
+
+def test_static_takes_whole_codes_of_a_fine_sweep(tmp_path):
+    lsb = 1e-3 / 255 * 500
+    codes = np.round(np.arange(0, 255.0001, 0.2), 6)
+    positive = lsb * codes
+    positive[np.isclose(codes, 128)] += 0.4 * lsb
+    positive[np.isclose(codes, 100.4)] += 50 * lsb      # between codes, so never read
+    rows = [f"{c} {p} {c} {lsb * (255 - c)}" for c, p in zip(codes, positive)]
+    (tmp_path / "out.txt").write_text("\n".join(rows) + "\n")
+    figures = post.static(tmp_path)
+    assert figures["inl_lsb"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["full_scale_ma"] == pytest.approx(1.0)

@@ -14,6 +14,9 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 + t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 + t18 t19 ioutp ioutn stadac_analog
 
+* KLU halves the transient's CPU time against the default solver
+.option klu
+
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd)

@@ -101,7 +101,8 @@ xdut avdd dvdd vss pd vref q0 q1 q2 q3 q4 q5 q6
 + q19 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 ioutp ioutn stadac_core
 
-* The transient benches keep the default tolerance, but a DNL of 0.01 LSB needs the output to 1e-4
+* A DNL of 0.01 LSB needs the output to 1e-4. The default solver stays, because every code restarts the operating
+* point from scratch and KLU takes ten times the iterations there.
 .option reltol=1e-4
 
 .control

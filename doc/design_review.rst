@@ -57,7 +57,7 @@ column names the bench or run that covers the finding now, or the later work tha
        model's cell currents come from the same faulty netlist.
      - serious
      - The model reads each cell's current independent of its steering (the sum of its switch pair's currents).
-     - Later work: the model bench and its planted fault, listed as pending.
+     - Later work: the model bench and its planted fault (crossed gates of one NSB cell), listed as pending.
    * - R7
      - res_high_po spans 277 to 370 Ohm/sq with tc1 of +0.51e-3/K, so full scale reaches 1.21 mA at ss, -40 C with the
        resistor low, and the output reaches 0.6 V where 0.5 V was assumed.
@@ -83,3 +83,7 @@ column names the bench or run that covers the finding now, or the later work tha
      - minor
      - Kept. The record is not shortened.
      - ``sine`` at tt (sine_typ).
+
+The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
+``[[fault]]`` entry now (tests/faults/miller_small.patch, caught by ``loop_pm``). The other three wait for the parts
+they test (the model, the drawn array and the logic bench) and stand in signoff/pending.

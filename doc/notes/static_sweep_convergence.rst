@@ -23,7 +23,8 @@ it. We reduced the circuit by hand until the effect stayed (runs in the lead's s
   converge directly.
 - ``.nodeset`` of VBP near ``vdd - 1.4`` and FB at 0.5 V lets the loop alone converge at all four corners, but the
   whole core (drivers and switches added) still needs gmin stepping at most codes.
-- ``itl2``, ``reltol``, ``gmin``, ``rshunt``, KLU and the pivot options change nothing.
+- ``itl2``, ``reltol``, ``gmin``, ``rshunt`` and the pivot options change nothing. KLU makes it ten times worse
+  (71619 iterations for 11 codes against 6321), so the static deck keeps the default solver.
 
 Fix
 ---

@@ -1,0 +1,89 @@
+"""Datasheet plots from the run folders of a `signoff run` or `signoff sim`.
+
+Run as `python3 doc/plots.py SPEC_FOLDER`, where SPEC_FOLDER is build/signoff/stadac/spec or the spec folder under a
+`signoff sim --out`. Writes doc/linearity.png, doc/spectrum.png and doc/wakeup.png from the runs that it finds,
+and names each run in its plot's title.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import matplotlib  # noqa: E402
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
+from stadac_measure.post import POINTS_PER_PERIOD  # noqa: E402
+from stadac_measure.spectrum import resample  # noqa: E402
+
+OUT = Path(__file__).resolve().parent
+SIZE = (6.4, 3.6)
+
+
+def linearity(run):
+    waves = read_wrdata(run / "out.txt", ["p", "n"])
+    codes, positive = waves["p"]
+    whole = np.abs(codes - np.round(codes)) < 1e-3
+    inl, dnl = inl_dnl((positive - waves["n"][1])[whole])
+    figure, axes = plot.subplots(2, 1, figsize=SIZE, sharex=True)
+    axes[0].plot(np.arange(256), inl, lw=0.8)
+    axes[0].set_ylabel("INL (LSB)")
+    axes[1].plot(np.arange(1, 256), dnl, lw=0.8)
+    axes[1].set_ylabel("DNL (LSB)")
+    axes[1].set_xlabel("code")
+    axes[0].set_title(f"Static linearity, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "linearity.png", dpi=100)
+
+
+def spectrum(run):
+    waves = read_wrdata(run / "out.txt", ["p", "n"])
+    time, positive = waves["p"]
+    record = resample(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD), stimulus.PERIOD,
+                      stimulus.SINE_SAMPLES, POINTS_PER_PERIOD)
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    bins = np.arange(1, stimulus.SINE_SAMPLES // 2 + 1)
+    frequency = bins / (stimulus.SINE_SAMPLES * stimulus.PERIOD) / 1e6
+    level = 10 * np.log10(power[bins] / power[stimulus.SINE_CYCLES])
+    figure, axes = plot.subplots(figsize=SIZE)
+    axes.plot(frequency, level, lw=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-100, 5)
+    axes.set_title(f"2.305 MHz full-scale sine, 512 samples, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "spectrum.png", dpi=100)
+
+
+def wakeup(run):
+    waves = read_wrdata(run / "out.txt", ["p", "n", "pd"])
+    time, positive = waves["p"]
+    figure, axes = plot.subplots(figsize=SIZE)
+    axes.plot(time * 1e6, positive / 500 * 1e3, lw=0.8, label="IOUTP")
+    axes.plot(time * 1e6, waves["pd"][1] / waves["pd"][1].max(), lw=0.8, label="PD (scaled)")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("mA")
+    axes.legend(fontsize=8)
+    axes.set_title(f"Wake-up with code 255, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "wakeup.png", dpi=100)
+
+
+def main(arguments):
+    if len(arguments) != 1 or not Path(arguments[0]).is_dir():
+        raise SystemExit("usage: python3 doc/plots.py SPEC_FOLDER")
+    spec = Path(arguments[0])
+    plots = {"static": linearity, "sine": spectrum, "wakeup": wakeup}
+    for bench, draw in plots.items():
+        runs = sorted(run for run in (spec / bench).glob("*") if (run / "out.txt").is_file())
+        if not runs:
+            raise SystemExit(f"no {bench} run with an out.txt under {spec}")
+        draw(runs[0])
+        print(f"{bench}: plotted {runs[0]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

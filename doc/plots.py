@@ -16,7 +16,7 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
-from stadac_measure.post import POINTS_PER_PERIOD  # noqa: E402
+from stadac_measure.post import POINTS_PER_PERIOD, static_levels  # noqa: E402
 from stadac_measure.spectrum import resample  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
@@ -24,10 +24,7 @@ SIZE = (6.4, 3.6)
 
 
 def linearity(run):
-    waves = read_wrdata(run / "out.txt", ["p", "n"])
-    codes, positive = waves["p"]
-    whole = np.abs(codes - np.round(codes)) < 1e-3
-    inl, dnl = inl_dnl((positive - waves["n"][1])[whole])
+    inl, dnl = inl_dnl(static_levels(run)[1])
     figure, axes = plot.subplots(2, 1, figsize=SIZE, sharex=True)
     axes[0].plot(np.arange(256), inl, lw=0.8)
     axes[0].set_ylabel("INL (LSB)")

@@ -39,14 +39,19 @@ def at(time, value, when):
     return np.interp(when, time, value)
 
 
-def static(folder):
+def static_levels(folder):
+    """IOUTP and IOUTP - IOUTN at the whole codes 0 to 255 of a static sweep."""
     waves = read_wrdata(folder / "out.txt", ["p", "n"])
     codes, positive = waves["p"]
     whole = np.abs(codes - np.round(codes)) < 1e-3
     if whole.sum() != 256 or np.any(np.round(codes[whole]) != np.arange(256)):
         raise MeasureError("the sweep must hold codes 0 to 255, each once, in rising order")
-    positive = positive[whole]
-    inl, dnl = inl_dnl(positive - waves["n"][1][whole])
+    return positive[whole], positive[whole] - waves["n"][1][whole]
+
+
+def static(folder):
+    positive, differential = static_levels(folder)
+    inl, dnl = inl_dnl(differential)
     return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3}
 
 

@@ -44,7 +44,36 @@ periods. Each driver pulls both switch gates low together for a short overlap at
 Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the PDK's models.
 The run that made each one is named beside it.
 
-RESULTS
+The circuits have not changed since commit b90171c. Each `signoff sim` run below covered the four corners of the
+specification unless a corner is named. `make mc` is recorded in doc/ under "Mismatch run at ss_cold".
+
+| row | limit | figure | corners | run |
+|---|---|---|---|---|
+| sine_typ, SFDR of the 512-sample sine | 56 dBc or more | 60.4 dBc (ideal 8-bit record: 62.6) | tt | `signoff sim sine --corner tt`, 49 CPU minutes |
+| function, settled-sample error | 1 LSB or less | 0.012 to 0.022 LSB | all four | `signoff sim function` |
+| wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 1.08 to 1.50 us (worst ss_cold_rhigh) | all four | `signoff sim wakeup` |
+| startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.23 to 0.35 us (worst ss_cold_rhigh) | all four | `signoff sim startup` |
+| loop_pm, reference loop phase margin | 50 deg or more | 65.5 to 71.5 deg (worst ss_cold) | all four | `signoff sim loop` |
+| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.28 mW, decoder not included | tt | `signoff sim power --corner tt` |
+| standby, PD high with the clock running | 5 uA or less | 12.3 uA, **missed**, decoder not included | ff_hot | `signoff sim standby` |
+| dnl, worst of 30 seeds | 0.5 LSB or less | 0.17 LSB | ss_cold | `make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30` |
+| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.22 LSB | ss_cold | `make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30` |
+
+The function bench also prints the figures that show the switching scheme at work:
+
+| corner | worst switch-gate crossing | worst common-node excursion | source Vsd less Vdsat | LSB (differential) |
+|---|---|---|---|---|
+| tt | 0.287 V | 0.104 V | 0.204 V | 3.92 mV |
+| ss_cold | 0.130 V | 0.121 V | 0.172 V | 4.74 mV |
+| ss_cold_rhigh | 0.131 V | 0.125 V | 0.155 V | 3.55 mV |
+| ff_hot | 0.445 V | 0.163 V | 0.251 V | 4.42 mV |
+
+The loop bench prints the amplifier tail's Vsd margin, 0.21 V at its lowest (ss_cold), and a unity-gain frequency
+of 2.2 to 3.1 MHz. The full-scale current moves by several percent with mismatch because of the reference
+amplifier's offset (see the design note "Full scale moves with mismatch"), which no row binds.
+
+Plots from the same kind of runs: doc/linearity.png, doc/spectrum.png and doc/wakeup.png, drawn by doc/plots.py,
+which names the run in each title.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.

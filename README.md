@@ -56,6 +56,8 @@ specification unless a corner is named. `make mc` is recorded in doc/ under "Mis
 | loop_pm, reference loop phase margin | 50 deg or more | 65.5 to 71.5 deg (worst ss_cold) | all four | `signoff sim loop` |
 | power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.28 mW, decoder not included | tt | `signoff sim power --corner tt` |
 | standby, PD high with the clock running | 5 uA or less | 12.3 uA, **missed**, decoder not included | ff_hot | `signoff sim standby` |
+| dnl, worst of 30 seeds | 0.5 LSB or less | 0.17 LSB | tt | `.ci/run` on a fresh clone of commit ea4f4c0 (`signoff run`) |
+| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.22 LSB | tt | the same `.ci/run` |
 | dnl, worst of 30 seeds | 0.5 LSB or less | 0.17 LSB | ss_cold | `make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30` |
 | inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.22 LSB | ss_cold | `make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30` |
 
@@ -72,8 +74,10 @@ The loop bench prints the amplifier tail's Vsd margin, 0.21 V at its lowest (ss_
 of 2.2 to 3.1 MHz. The full-scale current moves by several percent with mismatch because of the reference
 amplifier's offset (see the design note "Full scale moves with mismatch"), which no row binds.
 
-Plots from the same kind of runs: doc/linearity.png, doc/spectrum.png and doc/wakeup.png, drawn by doc/plots.py,
-which names the run in each title.
+The `.ci/run` of commit ea4f4c0 on a fresh clone ran every row at its corners again and printed the same figures
+(SIGNOFF OPEN, with only the pending rows failing, in 63.5 minutes on 8 cores). Its runs drew the plots in doc/
+(linearity.png from static seed 1 at tt, spectrum.png from sine at tt, wakeup.png from wakeup at ff_hot), made by
+doc/plots.py, which names the run in each title.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.

@@ -16,8 +16,7 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
-from stadac_measure.post import POINTS_PER_PERIOD, static_levels  # noqa: E402
-from stadac_measure.spectrum import resample  # noqa: E402
+from stadac_measure.post import LOAD_OHMS, sine_record, static_levels  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 SIZE = (6.4, 3.6)
@@ -37,10 +36,7 @@ def linearity(run):
 
 
 def spectrum(run):
-    waves = read_wrdata(run / "out.txt", ["p", "n"])
-    time, positive = waves["p"]
-    record = resample(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD), stimulus.PERIOD,
-                      stimulus.SINE_SAMPLES, POINTS_PER_PERIOD)
+    record = sine_record(run)
     power = np.abs(np.fft.rfft(record - record.mean())) ** 2
     bins = np.arange(1, stimulus.SINE_SAMPLES // 2 + 1)
     frequency = bins / (stimulus.SINE_SAMPLES * stimulus.PERIOD) / 1e6
@@ -59,7 +55,7 @@ def wakeup(run):
     waves = read_wrdata(run / "out.txt", ["p", "n", "pd"])
     time, positive = waves["p"]
     figure, axes = plot.subplots(figsize=SIZE)
-    axes.plot(time * 1e6, positive / 500 * 1e3, lw=0.8, label="IOUTP")
+    axes.plot(time * 1e6, positive / LOAD_OHMS * 1e3, lw=0.8, label="IOUTP")
     axes.plot(time * 1e6, waves["pd"][1] / waves["pd"][1].max(), lw=0.8, label="PD (scaled)")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("mA")

@@ -55,12 +55,16 @@ def static(folder):
     return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3}
 
 
-def sine(folder):
+def sine_record(folder):
+    """The differential output of a sine run, resampled over the coherent record."""
     waves = read_wrdata(folder / "out.txt", ["p", "n"])
     time, positive = waves["p"]
-    record = resample(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD), stimulus.PERIOD,
-                      stimulus.SINE_SAMPLES, POINTS_PER_PERIOD)
-    return {"sfdr_dbc": sfdr(record, stimulus.SINE_CYCLES, stimulus.SINE_SAMPLES // 2)}
+    return resample(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD), stimulus.PERIOD,
+                    stimulus.SINE_SAMPLES, POINTS_PER_PERIOD)
+
+
+def sine(folder):
+    return {"sfdr_dbc": sfdr(sine_record(folder), stimulus.SINE_CYCLES, stimulus.SINE_SAMPLES // 2)}
 
 
 def crossings(time, first, second):

@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -13,7 +15,7 @@ SEEDS ?= 30
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc check test stimulus clean
+.PHONY: all setup build typ corners mc crossings pdphase check test stimulus clean
 
 all: build
 
@@ -52,12 +54,29 @@ mc: build
 		--out build/mc | tee build/mc.log
 	$(PYTHON) -m stadac_measure.worst build/mc $(SEEDS)
 
+# CLOSING RUNS, ONCE OUTSIDE CI
+CLOSING := signoff/extra/closing.toml
+CROSSINGS := ss_hot_rlow,ss_hot_rhigh,ff_low_hot_rlow,ff_low_hot_rhigh,ff_cold_rlow,ff_cold_rhigh
+PHASES := 0,6.25e-9,12.5e-9,18.75e-9,25e-9,31.25e-9,37.5e-9,43.75e-9
+
+crossings: build
+	signoff sim $(CLOSING) loop static function wakeup startup --corner $(CROSSINGS) --samples 2 -j $(JOBS) \
+		--out build/crossings | tee build/crossings.log
+
+pdphase: build
+	signoff sim $(CLOSING) pdphase --corner tt,ss_cold --at pd_phase=$(PHASES) -j $(JOBS) \
+		--out build/pdphase | tee build/pdphase.log
+
 # CHECKS
 test: build/.setup
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's wall and CPU time is printed, because CI's time is part of the design
 check: build test
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	@status=0; for config in $(CONFIGS); do \
+		TIMEFORMAT="CPU: signoff run $$config: %R s wall, %U s user, %S s system"; \
+		time signoff run $$config -j $(JOBS) || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

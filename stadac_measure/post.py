@@ -13,6 +13,7 @@ from . import stimulus
 from .errors import MeasureError
 from .fit import settled_error
 from .linearity import inl_dnl
+from .powerdown import pulse_widths, release_errors
 from .settling import settling_time
 from .spectrum import resample, sfdr
 from .stability import phase_margin
@@ -162,6 +163,49 @@ def power(folder):
     return {"p_mw": average(time, drawn, start, start + stimulus.POWER_SAMPLES * stimulus.PERIOD) * 1e3}
 
 
+def edge_times(time, value, threshold, rising):
+    above = value > threshold
+    index = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (above[:-1] & ~above[1:]))
+    return time[index + 1]
+
+
+def pdphase(folder):
+    """Power-down released and asserted at one clock phase: clock pulses, codes after release, settling."""
+    waves = read_wrdata(folder / "out.txt", ["p", "n", "pd", "dvdd", "ckg"])
+    cells = read_wrdata(folder / "cells.txt", [f"q{cell}" for cell in range(20)])
+    time, positive = waves["p"]
+    half = waves["dvdd"][1][-1] / 2
+    falls, rises = edge_times(time, waves["pd"][1], half, False), edge_times(time, waves["pd"][1], half, True)
+    if not len(falls) or not len(rises[rises > falls[0]]):
+        raise MeasureError("power-down must fall once and then rise")
+    fall, rise = falls[0], rises[rises > falls[0]][0]
+
+    codes = stimulus.pdphase_codes()
+    awake = [k for k in range(len(codes)) if fall < stimulus.sample_time(k) < rise]
+    parked = [k for k in range(len(codes)) if rise + stimulus.PERIOD < stimulus.sample_time(k) < time[-1]]
+    if len(awake) < 40 or not parked:
+        raise MeasureError("the run holds too few samples between release and power-down")
+    cell_time = cells["q0"][0]
+    def patterns(indices):
+        times = [stimulus.sample_time(k) for k in indices]
+        return np.array([at(cell_time, cells[f"q{cell}"][1], times) > half for cell in range(20)]).T
+    errors, first = release_errors(patterns(awake), [codes[k] for k in awake])
+    if first is None:
+        raise MeasureError("no code came out after release")
+    errors += sum(1 for bits in patterns(parked) if bits.any())
+
+    samples = at(time, positive - waves["n"][1], [stimulus.sample_time(k) for k in awake])
+    late = [index for index, k in enumerate(awake) if stimulus.sample_time(k) > rise - 500e-9]
+    gain, offset = np.polyfit([codes[awake[index]] for index in late], samples[late], 1)
+    error = np.abs(samples - (gain * np.array([codes[k] for k in awake]) + offset)) / abs(gain)
+    outside = np.flatnonzero(error > SETTLE_BAND_LSB)
+    if len(outside) and outside[-1] >= late[0]:
+        raise MeasureError("the output is still outside its band in the fitted window")
+    settled = stimulus.sample_time(awake[outside[-1] + 1]) if len(outside) else stimulus.sample_time(awake[0])
+    return {"ckg_min_pulse_ns": float(pulse_widths(time, waves["ckg"][1], half).min() * 1e9),
+            "code_errors": errors, "release_periods": first, "t_settle_us": (settled - fall) * 1e6}
+
+
 def loop(folder):
     waves = read_wrdata(folder / "out.txt", ["real", "imag"])
     frequency, real = waves["real"]
@@ -169,7 +213,7 @@ def loop(folder):
     return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
 
 
-BENCHES = {bench.__name__: bench for bench in (static, sine, function, wakeup, startup, standby, power, loop)}
+BENCHES = {bench.__name__: bench for bench in (static, sine, function, wakeup, startup, standby, power, pdphase, loop)}
 
 
 def main(arguments):

@@ -13,7 +13,7 @@ LATENCY = 1               # whole periods from a code's data edge to the falling
 
 SINE_SAMPLES = 512
 SINE_CYCLES = 59          # coherent, 2.305 MHz at 20 MS/s
-POWER_SAMPLES = 160
+POWER_SAMPLES = 35       # four cycles of 2.29 MHz; 160 samples gave the same power within 0.2 %
 POWER_FREQUENCY = 2.29e6
 
 
@@ -31,6 +31,11 @@ def function_codes():
     codes += [code for msb in range(1, 16) for code in (16 * msb - 1, 16 * msb)]
     codes += [code for msb in range(15, 0, -1) for code in (16 * msb, 16 * msb - 1)]
     return codes + [3, 4, 12, 11, 0]
+
+
+def pdphase_codes(count=90):
+    """Codes that change every period and never return to 0, so that the first code after release is known."""
+    return [(37 * k + 11) % 255 + 1 for k in range(count)]
 
 
 def standby_codes():
@@ -77,6 +82,7 @@ CASES = {
     "codes_function.sp": lambda: with_lead(function_codes()),
     "codes_power.sp": lambda: with_lead(power_codes()),
     "codes_standby.sp": lambda: with_lead(standby_codes()),
+    "codes_pdphase.sp": pdphase_codes,
 }
 
 

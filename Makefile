@@ -59,10 +59,12 @@ build/array/stadac_array.gds: layout/stadac_array.py
 	@mkdir -p build/array
 	$(KLAYOUT_PYTHON) layout/stadac_array.py $@
 
-# The static bench runs on the extracted array through a copy of the configuration that gives the array its layout.
+# The static bench runs on the extracted array through a copy of the configuration that gives the array its
+# layout, unless the configuration gives it already.
 build/array/stadac_layout.toml: signoff/stadac.toml
 	@mkdir -p build/array
-	{ cat $<; printf '\n[[cell]]\nname = "stadac_array"\nlayout = "build/array/stadac_array.gds"\n'; } > $@
+	{ cat $<; grep -q '^name = "stadac_array"' $< || \
+		printf '\n[[cell]]\nname = "stadac_array"\nlayout = "build/array/stadac_array.gds"\n'; } > $@
 
 array: build build/array/stadac_layout.toml
 	@test -n "$(call corner_name,$(CORNER))" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }

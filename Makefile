@@ -10,12 +10,13 @@ CORNER ?= tt
 VDD ?=
 T ?=
 SEEDS ?= 30
+ARRAY_SEEDS ?= 2
 
 # Short process names map onto the named corners of the specification
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc crossings pdphase check test stimulus clean
+.PHONY: all setup build typ corners mc array crossings pdphase check test stimulus clean
 
 all: build
 
@@ -34,7 +35,7 @@ build/stadac_decoder.vvp: rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cos
 		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v \
 		rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cosim.sv
 
-build: build/.setup build/stadac_decoder.vvp
+build: build/.setup build/stadac_decoder.vvp build/array/stadac_array.gds
 
 # STIMULUS FILES, COMMITTED
 stimulus: build/.setup
@@ -53,6 +54,19 @@ mc: build
 	signoff sim signoff/stadac.toml static --corner $(call corner_name,$(CORNER)) $(AT) --samples $(SEEDS) -j $(JOBS) \
 		--out build/mc | tee build/mc.log
 	$(PYTHON) -m stadac_measure.worst build/mc $(SEEDS)
+
+# DRAWN ARRAY
+build/array/stadac_array.gds: layout/stadac_array.py build/.setup
+	@mkdir -p build/array
+	$(PYTHON) layout/stadac_array.py $@
+
+# The array's own checks, then the static sweep on the extracted array at one corner
+array: build
+	@test -n "$(call corner_name,$(CORNER))" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
+	signoff run signoff/array.toml -j $(JOBS)
+	signoff sim signoff/stadac.toml static --corner $(call corner_name,$(CORNER)) $(AT) --samples $(ARRAY_SEEDS) \
+		-j $(JOBS) --out build/array/static | tee build/array/static.log
+	$(PYTHON) -m stadac_measure.worst build/array/static $(ARRAY_SEEDS)
 
 # CLOSING RUNS, ONCE OUTSIDE CI
 CLOSING := signoff/extra/closing.toml

@@ -94,29 +94,7 @@ xsw18 c18 gp18 gn18 ioutp ioutn stadac_switch weight=2
 xsw19 c19 gp19 gn19 ioutp ioutn stadac_switch weight=1
 
 * ESTIMATED WIRE LOADS
-* Same values as in stadac_core
-cvbp vbp vss 0.5p
-cvcasc vcasc vss 0.5p
-cc0 c0 vss 80f
-cc1 c1 vss 80f
-cc2 c2 vss 80f
-cc3 c3 vss 80f
-cc4 c4 vss 80f
-cc5 c5 vss 80f
-cc6 c6 vss 80f
-cc7 c7 vss 80f
-cc8 c8 vss 80f
-cc9 c9 vss 80f
-cc10 c10 vss 80f
-cc11 c11 vss 80f
-cc12 c12 vss 80f
-cc13 c13 vss 80f
-cc14 c14 vss 80f
-cc15 c15 vss 25f
-cc16 c16 vss 25f
-cc17 c17 vss 25f
-cc18 c18 vss 12f
-cc19 c19 vss 12f
+* Output lines as in stadac_core. The bias and cell lines come with the extracted array.
 cioutp ioutp vss 0.3p
 cioutn ioutn vss 0.3p
 

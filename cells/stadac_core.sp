@@ -54,31 +54,8 @@ xdrv19 DVDD VSS Q19 QB19 GP19 GN19 stadac_swdrv weight=1
 xsw19 C19 GP19 GN19 IOUTP IOUTN stadac_switch weight=1
 
 * ESTIMATED WIRE LOADS
-* Plain capacitors: the kit's corner libraries carry no metal wiring capacitor model.
-* Bias lines run the height of every column of the 18 x 18 unit grid, about 2.5 mm of metal 2 each
-cvbp VBP VSS 0.5p
-cvcasc VCASC VSS 0.5p
-* Cell lines: 16 common-centroid units of an MSB cell take about 400 um, 4 NSB units 120 um, binary units 60 um
-cc0 C0 VSS 80f
-cc1 C1 VSS 80f
-cc2 C2 VSS 80f
-cc3 C3 VSS 80f
-cc4 C4 VSS 80f
-cc5 C5 VSS 80f
-cc6 C6 VSS 80f
-cc7 C7 VSS 80f
-cc8 C8 VSS 80f
-cc9 C9 VSS 80f
-cc10 C10 VSS 80f
-cc11 C11 VSS 80f
-cc12 C12 VSS 80f
-cc13 C13 VSS 80f
-cc14 C14 VSS 80f
-cc15 C15 VSS 25f
-cc16 C16 VSS 25f
-cc17 C17 VSS 25f
-cc18 C18 VSS 12f
-cc19 C19 VSS 12f
+* Plain capacitors: the kit's corner libraries carry no metal wiring capacitor model. The bias and cell lines
+* inside the array come with its extracted netlist.
 * Output lines pass the 20 switch pairs to the pin, about 1.5 mm each
 cioutp IOUTP VSS 0.3p
 cioutn IOUTN VSS 0.3p

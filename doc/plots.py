@@ -16,7 +16,7 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
-from stadac_measure.post import LOAD_OHMS, sine_record, static_levels  # noqa: E402
+from stadac_measure.post import LOAD_OHMS, sine_power, static_levels  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 SIZE = (6.4, 3.6)
@@ -36,8 +36,7 @@ def linearity(run):
 
 
 def spectrum(run):
-    record = sine_record(run)
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power = sine_power(run)
     bins = np.arange(1, stimulus.SINE_SAMPLES // 2 + 1)
     frequency = bins / (stimulus.SINE_SAMPLES * stimulus.PERIOD) / 1e6
     level = 10 * np.log10(power[bins] / power[stimulus.SINE_CYCLES])

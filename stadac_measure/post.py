@@ -15,12 +15,11 @@ from .fit import settled_error
 from .linearity import inl_dnl
 from .powerdown import pulse_widths, release_errors
 from .settling import settling_time
-from .spectrum import resample, sfdr
+from .spectrum import dominant_spur, line_power
 from .stability import phase_margin
 from .waves import read_wrdata
 
 LOAD_OHMS = 500.0
-POINTS_PER_PERIOD = 8     # continuous output resampled for the spectrum
 SETTLE_BAND_LSB = 0.5
 
 
@@ -56,16 +55,16 @@ def static(folder):
     return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3}
 
 
-def sine_record(folder):
-    """The differential output of a sine run, resampled over the coherent record."""
+def sine_power(folder):
+    """Power of the bins of the continuous differential output of a sine run, over the coherent record."""
     waves = read_wrdata(folder / "out.txt", ["p", "n"])
     time, positive = waves["p"]
-    return resample(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD), stimulus.PERIOD,
-                    stimulus.SINE_SAMPLES, POINTS_PER_PERIOD)
+    return line_power(time, positive - waves["n"][1], stimulus.record_start(stimulus.LEAD),
+                      stimulus.SINE_SAMPLES * stimulus.PERIOD, stimulus.SINE_SAMPLES // 2)
 
 
 def sine(folder):
-    return {"sfdr_dbc": sfdr(sine_record(folder), stimulus.SINE_CYCLES, stimulus.SINE_SAMPLES // 2)}
+    return {"sfdr_dbc": dominant_spur(sine_power(folder), stimulus.SINE_CYCLES)}
 
 
 def crossings(time, first, second):

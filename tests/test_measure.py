@@ -5,7 +5,7 @@ import pytest
 
 from stadac_measure import MeasureError, inl_dnl, phase_margin, read_wrdata, settled_error, settling_time, sfdr
 from stadac_measure.post import worst
-from stadac_measure.spectrum import resample
+from stadac_measure.spectrum import dominant_spur, line_power
 from stadac_measure.worst import worst_of
 
 
@@ -78,15 +78,52 @@ def test_sfdr_refuses_bad_records(record, signal_bin):
         sfdr(record, signal_bin)
 
 
-def test_resample_of_a_ramp():
-    time = np.linspace(0, 1e-6, 11)
-    samples = resample(time, 2 * time, 0.1e-6, 0.2e-6, 3, 2)
-    assert samples == pytest.approx(2 * np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6]) * 1e-6)
+def line(bins_and_amplitudes, points=16384):
+    """A waveform of whole-record tones drawn as straight segments, as the simulator writes it."""
+    time = np.linspace(0, 1e-6, points + 1)
+    phase = 2 * np.pi * time / 1e-6
+    return time, sum(amplitude * np.sin(k * phase + 0.3 * k) for k, amplitude in bins_and_amplitudes)
 
 
-def test_resample_refuses_a_window_past_the_run():
+def test_line_power_of_a_third_harmonic():
+    time, value = line([(59, 1.0), (177, 1e-3)])
+    assert dominant_spur(line_power(time, value, 0, 1e-6, 256), 59) == pytest.approx(60.0, abs=0.01)
+
+
+def test_line_power_of_a_triangle_is_exact():
+    # A 2 ns triangle of 1 V peak: its Fourier coefficient is the area over the record times sinc squared
+    time = np.array([0, 500e-9, 501e-9, 502e-9, 1e-6])
+    value = np.array([0, 0, 1.0, 0, 0])
+    power = line_power(time, value, 0, 1e-6, 200)
+    for k in (1, 50, 200):
+        x = np.pi * k * 1e-9 / 1e-6
+        assert np.sqrt(power[k]) == pytest.approx(1e-9 / 1e-6 * (np.sin(x) / x) ** 2, rel=1e-6)
+    assert np.sqrt(power[0]) == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_line_power_counts_a_glitch_that_point_samples_miss():
+    # A 100 ps pulse each 50 ns lies between 8 samples a period but carries spectral power
+    time = np.sort(np.concatenate([np.arange(20) * 50e-9 + offset for offset in (0, 10e-9, 10.05e-9, 10.1e-9)] + [[1e-6]]))
+    value = np.where(np.isclose((time % 50e-9), 10.05e-9, atol=1e-13), 1.0, 0.0)
+    assert line_power(time, value, 0, 1e-6, 20)[20] > 0
+    grid = np.arange(160) * 1e-6 / 160
+    assert np.all(np.interp(grid, time, value) == 0)
+
+
+def test_line_power_does_not_move_with_the_record_start():
+    time, value = line([(3, 1.0), (7, 0.2)])
+    time = np.concatenate([time, time[1:] + 1e-6])
+    value = np.concatenate([value, value[1:]])
+    first = line_power(time, value, 0, 1e-6, 10)
+    later = line_power(time, value, 0.37e-6, 1e-6, 10)
+    assert later == pytest.approx(first, rel=1e-4, abs=1e-12)
+
+
+@pytest.mark.parametrize("time, value, start", [([0, 1e-6], [0, 1], 0.5e-6), ([1e-6, 0, 2e-6], [0, 1, 0], 0),
+                                                ([0, 1e-6, 2e-6], [0, np.nan, 0], 0), ([0], [0], 0)])
+def test_line_power_refuses_bad_waveforms(time, value, start):
     with pytest.raises(MeasureError):
-        resample([0, 1e-6], [0, 1], 0.5e-6, 0.2e-6, 4, 1)
+        line_power(time, value, start, 1e-6, 4)
 
 
 # SETTLING

@@ -48,5 +48,6 @@ Fix
 
 The bench now takes the Fourier series of the piecewise-linear waveform that ngspice writes, integrated exactly over
 each segment between its time points (``line_power`` in the measurement package). Nothing aliases, and the figure
-no longer moves with the start of the record. The two runs above read 58.19 and 58.24 dBc this way. The row's limit
+no longer moves with the start of the record. The two runs above read 58.19 and 58.24 dBc this way, and a third with the default settings, which had printed
+60.39 dBc, reads 58.19 dBc. The row's limit
 is 56 dBc, so it is still met, but the earlier 60.4 dBc was about 2 dB optimistic.

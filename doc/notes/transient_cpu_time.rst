@@ -67,6 +67,10 @@ beside them, CPU time from ``/usr/bin/time``):
      - 281 s
      - err_lsb 0.02082, cross_v 0.2907 V, cnode_excursion_v 0.1027 V
    * - sine
+     - default (``tran 1n``, KLU)
+     - 48.1 min
+     - SFDR 58.19 dBc (60.39 dBc from the aliased point samples)
+   * - sine
      - 5 ns, ``reltol=2e-3``
      - 36.1 min
      - SFDR 58.18 dBc

@@ -123,11 +123,12 @@ cioutn ioutn vss 0.3p
 .control
 set num_threads=1
 op
-let tail_vsd = v(avdd) - v(xamp.tailp)
-let tail_vdsat = abs(@m.xamp.xtailp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_vsd = v(avdd) - v(xamp.tail)
+let tail_vdsat = abs(@m.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_margin_v = tail_vsd - tail_vdsat
-print tail_margin_v
-ac dec 20 1k 1G
+let fb_offset_mv = (v(fb) - v(vref)) * 1000
+print tail_margin_v fb_offset_mv
+ac dec 20 1 1G
 let loop_gain = -v(fb) / v(amp_in)
 let lr = real(loop_gain)
 let li = imag(loop_gain)

@@ -15,6 +15,17 @@ xmirror4 VCASC sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=
 * CASCODE GATE DIODE
 xdiode VCASC VCASC AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 
+* CASCODE HOLD AFTER POWER-DOWN
+* VCASC is parked at AVDD, and at a small replica current its diode puts it far above its final level, so the
+* cascodes would throttle the array while the loop pulls VBP down after power-down and VBP would overshoot. Hold
+* is precharged high in power-down. On release it holds VCASC near VSS until the replica's current has discharged
+* holdcap, about 0.4 us after the array conducts, and the diode then sets VCASC.
+xholdcharge hold pdb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdcap hold VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xholdrelease hold sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one replica current
+xholdpull VCASC hold held VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdenable held pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * POWER DOWN
 xsenseoff sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp VCASC pdb AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

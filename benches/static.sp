@@ -101,13 +101,25 @@ xdut avdd dvdd vss pd vref q0 q1 q2 q3 q4 q5 q6
 + q19 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
 + qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 ioutp ioutn stadac_core
 
-* A DNL of 0.01 LSB needs the output to 1e-4. The default solver stays, because every code restarts the operating
-* point from scratch and KLU takes ten times the iterations there.
+* SWEEP METHOD
+* Under ngbehavior=hsa ngspice solves each point of a DC sweep as a new operating point from scratch, and the
+* closed reference loop needs gmin stepping there. With one event-driven instance in the circuit the sweep
+* continues each code from the last solution instead, and falls back to a new operating point only if that fails.
+* The bridge on VSS never switches and loads nothing.
+abridge [vss] [sweep_marker] sweep_bridge
+ainvert sweep_marker sweep_marker_inverted sweep_inverter
+.model sweep_bridge adc_bridge(in_low=0.6 in_high=1.2)
+.model sweep_inverter d_inverter
+
+* A DNL of 0.01 LSB needs the output to 1e-4. The default solver stays, because KLU takes ten times the
+* iterations when an operating point starts from scratch.
 .option reltol=1e-4
 
 .control
 set num_threads=1
 dc vcode 0 255 1
 wrdata out.txt v(ioutp) v(ioutn)
+wrdata fb.txt v(xdut.fb) v(vref)
+rusage totiter totaltime
 .endc
 .end

@@ -29,8 +29,9 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 
 .control
 set num_threads=1
-save v(ioutp) v(ioutn) v(pd)
+save v(ioutp) v(ioutn) v(pd) v(xdut.xcore.vbp)
 tran 1n 7u
 wrdata out.txt v(ioutp) v(ioutn) v(pd)
+wrdata vbp.txt v(xdut.xcore.vbp)
 .endc
 .end

@@ -39,20 +39,35 @@ def at(time, value, when):
     return np.interp(when, time, value)
 
 
+def whole_codes(codes):
+    """Index of the whole codes 0 to 255 in a sweep of the code."""
+    whole = np.abs(codes - np.round(codes)) < 1e-3
+    if whole.sum() != 256 or np.any(np.round(codes[whole]) != np.arange(256)):
+        raise MeasureError("the sweep must hold codes 0 to 255, each once, in rising order")
+    return whole
+
+
 def static_levels(folder):
     """IOUTP and IOUTP - IOUTN at the whole codes 0 to 255 of a static sweep."""
     waves = read_wrdata(folder / "out.txt", ["p", "n"])
     codes, positive = waves["p"]
-    whole = np.abs(codes - np.round(codes)) < 1e-3
-    if whole.sum() != 256 or np.any(np.round(codes[whole]) != np.arange(256)):
-        raise MeasureError("the sweep must hold codes 0 to 255, each once, in rising order")
+    whole = whole_codes(codes)
     return positive[whole], positive[whole] - waves["n"][1][whole]
+
+
+def fb_offset(folder):
+    """FB less VREF at the whole codes of a static sweep, in volts."""
+    waves = read_wrdata(folder / "fb.txt", ["fb", "vref"])
+    codes, feedback = waves["fb"]
+    whole = whole_codes(codes)
+    return feedback[whole] - waves["vref"][1][whole]
 
 
 def static(folder):
     positive, differential = static_levels(folder)
     inl, dnl = inl_dnl(differential)
-    return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3}
+    return {"dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "full_scale_ma": positive[-1] / LOAD_OHMS * 1e3,
+            "fb_offset_mv": worst(fb_offset(folder)) * 1e3}
 
 
 def sine_record(folder):
@@ -112,20 +127,47 @@ def function(folder):
             "source_margin_v": float(np.min(source_vsd - vdsat))}
 
 
+def final_level(time, value):
+    """Mean of the last 300 ns, taken as the settled level."""
+    return value[time >= time[-1] - 300e-9].mean()
+
+
 def settle_from(time, value, start):
     """Settling of the final level within half an LSB, the final level being code 255 on IOUTP."""
-    final = value[time >= time[-1] - 300e-9].mean()
+    final = final_level(time, value)
     return settling_time(time, value, start, final, SETTLE_BAND_LSB * final / 255)
+
+
+def falling_edge(time, value):
+    """Time of the first fall of a logic waveform through half its high level."""
+    index = np.flatnonzero((value[:-1] > value.max() / 2) & (value[1:] <= value.max() / 2))
+    if not len(index):
+        raise MeasureError("power-down never falls")
+    return time[index[0] + 1]
+
+
+def fall_rate(time, value, start, first=0.1, last=0.7):
+    """Mean rate in V/s at which a node falls from a share first to a share last of its way to its final level."""
+    parked, final = at(time, value, start)[0], final_level(time, value)
+    if parked - final <= 0:
+        raise MeasureError("the node does not fall after power-down")
+    late = time >= start
+    times, values = time[late], value[late]
+    crossed = [times[np.flatnonzero(values <= parked - share * (parked - final))[0]] for share in (first, last)]
+    return (last - first) * (parked - final) / (crossed[1] - crossed[0])
 
 
 def wakeup(folder):
     waves = read_wrdata(folder / "out.txt", ["p", "n", "pd"])
     time, positive = waves["p"]
-    pd = waves["pd"][1]
-    falling = np.flatnonzero((pd[:-1] > pd.max() / 2) & (pd[1:] <= pd.max() / 2))
-    if not len(falling):
-        raise MeasureError("power-down never falls")
-    return {"t_wake_us": settle_from(time, positive, time[falling[0] + 1]) * 1e6}
+    start = falling_edge(time, waves["pd"][1])
+    final = final_level(time, positive)
+    if final <= 0:
+        raise MeasureError("IOUTP carries no current at the end of the run")
+    bias = read_wrdata(folder / "vbp.txt", ["vbp"])["vbp"]
+    return {"t_wake_us": settle_from(time, positive, start) * 1e6,
+            "overshoot_pct": (positive[time >= start].max() / final - 1) * 100,
+            "vbp_slew_v_us": fall_rate(*bias, start) / 1e6}
 
 
 def startup(folder):

@@ -213,9 +213,12 @@ def test_average_of_a_square_wave_over_whole_periods():
     assert post.average(time, value, 0.1e-6, 0.6e-6) == pytest.approx(2e-3, rel=1e-3)
 
 
-def write_static(folder, levels_p, levels_n):
+def write_static(folder, levels_p, levels_n, feedback=None):
     rows = [f"{code} {p} {code} {n}" for code, (p, n) in enumerate(zip(levels_p, levels_n))]
     (folder / "out.txt").write_text("\n".join(rows) + "\n")
+    feedback = np.full(len(levels_p), 0.5) if feedback is None else feedback
+    rows = [f"{code} {fb} {code} 0.5" for code, fb in enumerate(feedback)]
+    (folder / "fb.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_static_figures(tmp_path):
@@ -227,6 +230,23 @@ def test_static_figures(tmp_path):
     assert figures["inl_lsb"] == pytest.approx(0.2, abs=1e-6)
     assert figures["dnl_lsb"] == pytest.approx(0.2, abs=1e-6)
     assert figures["full_scale_ma"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.497, 0.5042, 4.2), (0.5042, 0.497, 4.2), (0.4958, 0.503, 4.2)])
+def test_static_fb_offset_is_the_worst_code_in_either_order(tmp_path, first, second, expected):
+    feedback = np.full(256, 0.5001)
+    feedback[10], feedback[200] = first, second
+    levels = np.arange(256.0)
+    write_static(tmp_path, levels, 255 - levels, feedback)
+    assert post.static(tmp_path)["fb_offset_mv"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_static_refuses_a_missing_fb_record(tmp_path):
+    levels = np.arange(256.0)
+    write_static(tmp_path, levels, 255 - levels)
+    (tmp_path / "fb.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.static(tmp_path)
 
 
 def test_static_refuses_a_short_sweep(tmp_path):
@@ -304,6 +324,52 @@ def test_static_takes_whole_codes_of_a_fine_sweep(tmp_path):
     positive[np.isclose(codes, 100.4)] += 50 * lsb      # between codes, so never read
     rows = [f"{c} {p} {c} {lsb * (255 - c)}" for c, p in zip(codes, positive)]
     (tmp_path / "out.txt").write_text("\n".join(rows) + "\n")
+    feedback = np.where(np.isclose(codes, 100.4), 0.6, 0.5 + 0.002 * np.isclose(codes, 7))
+    (tmp_path / "fb.txt").write_text("".join(f"{c} {fb} {c} 0.5\n" for c, fb in zip(codes, feedback)))
     figures = post.static(tmp_path)
+    assert figures["fb_offset_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["inl_lsb"] == pytest.approx(0.2, abs=1e-6)
     assert figures["full_scale_ma"] == pytest.approx(1.0)
+
+
+# WAKE-UP
+
+def write_wakeup(folder, peak_share=0.05, slew=3e6, final=0.6):
+    """PD falls at 1 us; IOUTP rises to final with one overshoot of peak_share; VBP falls from 1.8 V at slew."""
+    time = np.linspace(0, 5e-6, 50001)
+    after = np.clip(time - 1e-6, 0, None)
+    pd = np.where(time < 1e-6, 1.8, 0.0)
+    shape = 1 - np.exp(-after / 0.1e-6) + peak_share * np.e * (after / 0.2e-6) * np.exp(-after / 0.2e-6)
+    positive = final * np.where(time < 1.3e-6, 0.0, shape)
+    rows = [f"{t} {p} {t} {final - p} {t} {v}" for t, p, v in zip(time, positive, pd)]
+    (folder / "out.txt").write_text("\n".join(rows) + "\n")
+    bias = np.clip(1.8 - slew * after, 0.4, None)
+    (folder / "vbp.txt").write_text("".join(f"{t} {v}\n" for t, v in zip(time, bias)))
+
+
+@pytest.mark.parametrize("peak_share", [0.0, 0.05, 0.2])
+def test_wakeup_overshoot(tmp_path, peak_share):
+    write_wakeup(tmp_path, peak_share)
+    figures = post.wakeup(tmp_path)
+    shape_peak = max(1 - math.exp(-x / 0.1) + peak_share * math.e * (x / 0.2) * math.exp(-x / 0.2)
+                     for x in np.linspace(0, 4, 40001))
+    assert figures["overshoot_pct"] == pytest.approx((shape_peak - 1) * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("slew", [1.5e6, 3e6])
+def test_wakeup_vbp_slew(tmp_path, slew):
+    write_wakeup(tmp_path, slew=slew)
+    assert post.wakeup(tmp_path)["vbp_slew_v_us"] == pytest.approx(slew / 1e6, rel=2e-3)
+
+
+def test_wakeup_refuses_a_missing_vbp_record(tmp_path):
+    write_wakeup(tmp_path)
+    (tmp_path / "vbp.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.wakeup(tmp_path)
+
+
+def test_wakeup_refuses_a_dead_output(tmp_path):
+    write_wakeup(tmp_path, final=0.0)
+    with pytest.raises(MeasureError):
+        post.wakeup(tmp_path)

@@ -5,34 +5,88 @@ What we saw
 -----------
 
 The first ``signoff sim`` run of ``static`` at ss_cold with mismatch went past 16 CPU minutes where a hand run of the
-same deck had taken under two. Every code of the DC sweep fell back to dynamic gmin stepping, about 570 Newton
-iterations a code against 5 to 20 for a well-behaved sweep.
+same deck had taken under two. Every code of the DC sweep fell back to dynamic gmin stepping, about 430 to 570
+Newton iterations a code against 5 to 20 for a well-behaved sweep. The first landed circuit took about 280 CPU
+seconds a seed at tt and 350 at ss_cold (``signoff sim signoff/stadac.toml static --corner tt --samples 2 -j 2``
+and the same at ss_cold, commit 0ff9695), so 120 seeded runs would have passed CI's time limit.
 
 Cause
 -----
 
-The sign-off tool runs ngspice with ``ngbehavior=hsa``, which the PDK's models need, and our hand runs had not set
-it. We reduced the circuit by hand until the effect stayed (runs in the lead's scratch folder, not committed):
+The sign-off tool runs ngspice with ``ngbehavior=hsa``, which the PDK's models need. In that mode ngspice's DC
+sweep (``dctrcurv.c``) solves every point with a full operating point from the junction initial guess, and only
+without it, or with an event-driven instance in the circuit, does it start each point from the last solution. We
+reduced the circuit in hand runs of the static and loop decks, each with the sign-off tool's ``.spiceinit``:
 
-- Under ``hsa`` each point of a DC sweep costs exactly one operating point from scratch, even when the swept
-  source is an unconnected dummy. Without ``hsa`` the sweep starts each point from the last one and converges in a
-  few iterations.
-- From scratch, the reference loop alone (stadac_refamp closing around a cascoded PMOS source into a resistor)
-  needs gmin stepping. An ideal tail current in the amplifier, or no cascode, lets it converge directly. The
-  amplifier on its own, the reference cell with VBP fixed, and the loop closed by an ideal gain of up to 1e6 all
-  converge directly.
-- ``.nodeset`` of VBP near ``vdd - 1.4`` and FB at 0.5 V lets the loop alone converge at all four corners, but the
-  whole core (drivers and switches added) still needs gmin stepping at most codes.
-- ``itl2``, ``reltol``, ``gmin``, ``rshunt`` and the pivot options change nothing. KLU makes it ten times worse
-  (71619 iterations for 11 codes against 6321), so the static deck keeps the default solver.
+- Under ``hsa`` each point of a DC sweep costs one operating point from scratch, even when the swept source is an
+  unconnected dummy.
+- From scratch, the closed reference loop needs gmin stepping, with the first amplifier and with the one that
+  replaced it (about 840 iterations a code at tt for the new one, 430 for the first). The new amplifier's core on
+  its own, before its slew boost was added, converges in 9 to 35 iterations open loop, and as a unity-gain
+  follower at 0.5 V it converges directly at ss_cold and ss_cold_rhigh but not at tt or ff_hot. Driving its bias
+  node from an ideal source, or shorting the power-down switch under its bias resistor, made the follower converge
+  directly at tt. Other sizes of that switch moved the failure from corner to corner, and the whole loop with the
+  array still needed gmin stepping at every corner and seed we tried. We found no change to the input stage that
+  removes it.
+- ``itl1=1000`` does not help: Newton from scratch does not converge at all, it is not merely slow.
+- ``.nodeset`` of VBP and FB lets the loop alone converge, but values good at one corner are too far off at
+  another.
+- KLU makes the from-scratch sweep ten times worse, so the static deck keeps the default solver.
 
 Fix
 ---
 
-None yet in the circuit. The static sweep keeps one point per code, so a run costs about 256 operating points
-from scratch (2 s each at ss_cold on this machine), and the results are exact. We tried ramping the driver inputs
-between codes over sub-code steps first; it made the run five times longer, because every sub-step also started
-from scratch, and was withdrawn. A quasi-static transient was no faster (1.6 s a code).
+The static deck holds one adc_bridge on VSS driving one d_inverter. The bridge never switches and loads nothing,
+but with an event-driven instance in the circuit ngspice's DC sweep takes its continuation path: each code starts
+from the last solution (``NIiter`` from ``MODEINITPRED``) and falls back to a full operating point, with gmin
+stepping, only when that fails. Every point is still converged to the deck's ``reltol=1e-4``, so the sweep is exact
+in the same sense as before, and the operating point of the first code is found from scratch as before.
 
-The CPU time goes into the CI time and into ``make mc``. Making the core's operating point converge from scratch
-(the amplifier's tail sources are the first suspect) is open work.
+We checked it against the plain sweep, one operating point from scratch a code, on the same circuit (commit
+1c78f3c) and seed. The plain sweep is the deck of the sign-off run with the two XSPICE lines removed, run by hand
+in the same folder. All figures are from the schematic.
+
+========================= =========== ============== =========== ================ ======================
+run                       method      Newton iter.   CPU time    DNL, INL (LSB)   largest level change
+========================= =========== ============== =========== ================ ======================
+tt, seed 1                plain       213952         637 s       0.0767, 0.1110
+tt, seed 1                continued   12198          about 36 s  0.0767, 0.1110   3.8e-5 LSB
+ss_cold, seed 1           plain       186261         571 s       0.0786, 0.1133
+ss_cold, seed 1           continued   24156          84 s        0.0786, 0.1133   2.8e-6 LSB
+========================= =========== ============== =========== ================ ======================
+
+The continued runs are samples of ``signoff sim signoff/stadac.toml static --corner CORNER --samples 2 -j 2``;
+the tt time is that run's 72 s of user time halved, and the ss_cold time is a hand run of sample 1's deck. FB less
+VREF was the same to the last digit written.
+
+What remains
+------------
+
+Most of the cost that remains comes from the switch drivers, some of whose nodes have no DC path but leakage. The
+continuation needs about 35 iterations a code through them, and at some codes and seeds it fails and falls back to
+gmin stepping (18 of 255 codes for seed 1 at ss_cold, none for seed 2).
+With the drivers replaced by 1 Ohm from the driver inputs to the switch gates, a diagnostic hand run of seed 1 at
+ss_cold took 3879 iterations and 10.9 s. Raising ``itl2`` to 150 and 400 left 10 and 4 fallbacks and did not
+shorten the run much (19881 and 19915 iterations, 60 s at 400), and stepping the driver inputs through a
+make-before-break half code made it worse (33 fallbacks, 133 s). The deck keeps the defaults.
+
+The sweeps of 30 seeds at each corner (commit 1c78f3c, ``signoff sim signoff/stadac.toml static --corner CORNER
+--samples 30 -j 3``) took:
+
+============== ============== ============ ====================== ==============
+corner         CPU, 30 seeds  a seed       Newton iterations      fallbacks
+============== ============== ============ ====================== ==============
+tt             1012 s         34 s         8433 to 17382          0 to 8
+ss_cold        1793 s         60 s         7675 to 36103          0 to 31
+ss_cold_rhigh  2403 s         80 s         8235 to 70782          0 to 63
+ff_hot         812 s          27 s         7205 to 10219          0 to 3
+============== ============== ============ ====================== ==============
+
+A seed is the run's user time over 30. The slowest seed, 26 at ss_cold_rhigh, took 186 s in a hand run. Sweeping
+the codes downwards cut it to 154 s and ``noopiter`` to 171 s (three runs side by side, levels not compared), and
+neither is kept.
+
+The aim of 30 CPU seconds a seed at ss_cold is met at ff_hot and for the easier seeds only. One minute is met on
+average at ss_cold but not for its slowest seeds (about two minutes for seed 12) nor at ss_cold_rhigh, so 120 seeded
+runs still take about 100 CPU minutes. A defined DC path on every driver node should bring the sweep near the
+diagnostic's 11 s a seed.

@@ -15,7 +15,7 @@ xbiasoff bias pdb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xtail tail bias AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpairp first INP tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29 as=29 pd=200.6 ps=200.6 $ well on the tail
 xpairn mirror INN tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29 as=29 pd=200.6 ps=200.6 $ well on the tail
-* lvt mirror: a pfet_01v8 mirror puts the pair in triode at ff_hot, where the pair's source sits near 0.87 V
+* lvt mirror: an nfet_01v8 mirror puts the pair in triode at ff_hot, where the pair's source sits near 0.87 V
 xmirrordiode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmirrorout first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

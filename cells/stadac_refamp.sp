@@ -26,7 +26,7 @@ xcomp first compmid sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xzero compmid OUT VSS sky130_fd_pr__res_high_po w=1 l=20 $ about 6.5 kOhm: left-half-plane zero, so VBP stops without overshoot after slewing
 
 * SLEW BOOST
-* While a replica of two units on OUT carries less than about a third of their current (the array is still off
+* While a replica of two units on OUT carries less than a quarter to a half of their current (the array is still off
 * after power-down), a mirror of the bias adds about four tail currents into the first stage's output, so OUT
 * falls five times faster. Once the replica conducts, its drain rises to within 0.2 V of AVDD and opens the switch.
 xsense arrayon OUT AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two array units

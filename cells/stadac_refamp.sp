@@ -15,7 +15,7 @@ xbiasoff bias pdb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xtail tail bias AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpairp first INP tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29 as=29 pd=200.6 ps=200.6 $ well on the tail
 xpairn mirror INN tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29 as=29 pd=200.6 ps=200.6 $ well on the tail
-* lvt mirror: a pfet_01v8 mirror puts the pair in triode at ff_hot, where the pair's source sits near 0.87 V
+* lvt mirror: an nfet_01v8 mirror puts the pair in triode at ff_hot, where the pair's source sits near 0.87 V
 xmirrordiode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmirrorout first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -26,7 +26,7 @@ xcomp first compmid sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xzero compmid OUT VSS sky130_fd_pr__res_high_po w=1 l=20 $ about 6.5 kOhm: left-half-plane zero, so VBP stops without overshoot after slewing
 
 * SLEW BOOST
-* While a replica of two units on OUT carries less than about a third of their current (the array is still off
+* While a replica of two units on OUT carries less than a quarter to a half of their current (the array is still off
 * after power-down), a mirror of the bias adds about four tail currents into the first stage's output, so OUT
 * falls five times faster. Once the replica conducts, its drain rises to within 0.2 V of AVDD and opens the switch.
 xsense arrayon OUT AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two array units

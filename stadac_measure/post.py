@@ -67,12 +67,31 @@ def sine(folder):
     return {"sfdr_dbc": sfdr(sine_record(folder), stimulus.SINE_CYCLES, stimulus.SINE_SAMPLES // 2)}
 
 
-def crossings(time, first, second):
-    """Voltages at which two waveforms cross."""
+def crossing_points(time, first, second):
+    """Times and voltages at which two waveforms cross."""
     difference = first - second
     index = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)
     share = difference[index] / (difference[index] - difference[index + 1])
-    return first[index] + share * (first[index + 1] - first[index])
+    return time[index] + share * (time[index + 1] - time[index]), first[index] + share * (first[index + 1] - first[index])
+
+
+def crossings(time, first, second):
+    """Voltages at which two waveforms cross."""
+    return crossing_points(time, first, second)[1]
+
+
+def skew(edges, times, span):
+    """Largest spread of the crossing times that follow one edge within span, over every edge."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    times = np.asarray(times, dtype=float)
+    if edges.size == 0 or times.size == 0:
+        raise MeasureError("no edges or no crossings to take the skew of")
+    widest = 0.0
+    for edge in edges:
+        after = times[(times >= edge) & (times < edge + span)]
+        if after.size > 1:
+            widest = max(widest, float(after.max() - after.min()))
+    return widest
 
 
 def excursion(time, value, edges, before=1e-9, after=20e-9):
@@ -97,11 +116,13 @@ def function(folder):
     error, lsb = settled_error([codes[k] for k in played], samples)
     start = stimulus.record_start(stimulus.LEAD)
     edges = [stimulus.record_start(k) for k in played]
-    cross, moved = [], []
+    cross, cross_times, moved = [], [], []
     for cell in range(20):
         cell_time = cells[f"gp{cell}"][0]
         late = cell_time >= start
-        cross += list(crossings(cell_time[late], cells[f"gp{cell}"][1][late], cells[f"gn{cell}"][1][late]))
+        when, level = crossing_points(cell_time[late], cells[f"gp{cell}"][1][late], cells[f"gn{cell}"][1][late])
+        cross += list(level)
+        cross_times += list(when)
         moved.append(excursion(cell_time, cells[f"c{cell}"][1], edges))
     if not cross:
         raise MeasureError("no switch gate pair crossed during the record")
@@ -109,7 +130,8 @@ def function(folder):
     source_vsd = at(time, waves["avdd"][1] - waves["source"][1], sample_times)
     vdsat = np.abs(at(time, waves["vdsat"][1], sample_times))
     return {"err_lsb": error, "lsb_mv": abs(lsb) * 1e3, "cross_v": max(cross), "cnode_excursion_v": max(moved),
-            "source_margin_v": float(np.min(source_vsd - vdsat))}
+            "source_margin_v": float(np.min(source_vsd - vdsat)),
+            "skew_ps": skew(edges, cross_times, stimulus.PERIOD / 2) * 1e12}
 
 
 def settle_from(time, value, start):

@@ -199,6 +199,31 @@ def test_crossings_of_two_ramps():
     assert post.crossings(time, falling, rising) == pytest.approx([0.7])
 
 
+def test_crossing_points_give_the_time_too():
+    time = np.linspace(0, 1e-9, 11)
+    rising, falling = 1.8e9 * time, 1.8 * (1 - 1e9 * time) - 0.4
+    when, level = post.crossing_points(time, rising, falling)
+    assert when == pytest.approx([1.4 / 3.6 * 1e-9])
+    assert level == pytest.approx([0.7])
+
+
+@pytest.mark.parametrize("times", [[10.02e-9, 10.09e-9, 60.05e-9], [60.05e-9, 10.09e-9, 10.02e-9]])
+def test_skew_is_the_widest_spread_after_one_edge(times):
+    # 70 ps after the first edge; the lone crossing after the second edge spreads nothing
+    assert post.skew([10e-9, 60e-9], times, 25e-9) == pytest.approx(70e-12)
+
+
+def test_skew_keeps_edges_apart():
+    # Crossings 50 ns apart belong to two edges, not to one spread of 50 ns
+    assert post.skew([60e-9, 10e-9], [10.01e-9, 60.03e-9, 60.01e-9], 25e-9) == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("edges, times", [([], [1e-9]), ([1e-9], [])])
+def test_skew_refuses_nothing(edges, times):
+    with pytest.raises(MeasureError):
+        post.skew(edges, times, 25e-9)
+
+
 def test_excursion_beyond_the_settled_span():
     time = np.linspace(0, 40e-9, 4001)
     # Steps from 0.8 V to 0.7 V at 10 ns with a dip to 0.5 V

@@ -6,19 +6,48 @@ What we saw
 
 ``signoff sim`` of ``standby`` at ff_hot (PD high, clock running, codes toggling) gave 12.3 uA against the
 specification's 5 uA, before the decoder's own current is counted (it draws none in d_cosim). Of this, AVDD drew
-0.13 uA and DVDD 12.2 uA at the end of the run (16 uA averaged from 1 to 2 us).
+0.13 uA and DVDD 12.2 uA.
 
 Cause
 -----
 
-The parking scheme works: the array, the reference loop and the cascode bias are cut. The current is sub-threshold
-leakage of the DVDD blocks, which hold several millimetres of minimum-length gate between them at 1.98 V and 85 C:
-the drivers' hold devices (1.26 um a unit, so 20 um in an MSB cell), the flip-flops' output stages and the clock
-buffer. The plan budgets 2.5 uA for all transistors.
+The parking scheme works: the array, the reference loop and the cascode bias are cut. The DVDD current is
+sub-threshold leakage, and we first blamed the drivers' wide hold devices. An ngspice operating point of each DVDD block
+alone in its power-down state, with the ff_hot model files that ``signoff sim`` uses (schematic, hand runs not
+kept in the project), showed otherwise:
+
+=================================  ======================
+block in power-down                DVDD current at ff_hot
+=================================  ======================
+stadac_retime, one flip-flop       590 nA
+stadac_clkgate, CLK high           190 nA
+stadac_swdrv, weight 16            2.3 nA
+stadac_swdrv, weight 1             0.7 nA
+=================================  ======================
+
+So the 20 flip-flops drew 11.8 uA. A pfet_01v8 of L = 0.15 leaks 52 nA per um at ff_hot with its gate at its
+source and DVDD across it (5 pA at L = 0.25), and every flip-flop holds about 11 um of such PMOS off with the full
+supply across them in power-down (the output buffers' pull-ups of Q, b2 and q1, and the ckb inverter). The NMOS
+of the same length leak 47 pA per um. The clock buffer's first PMOS (4.4 um, off while the gated clock idles
+high) drew most of the clock gate's share.
 
 Fix
 ---
 
-Open. The candidates are longer channels on the wide devices that hold static levels in power-down (the drivers'
-hold devices, the flip-flops' last stages), and cutting DVDD to the drivers in power-down once the switches are
-parked. The row stays in the pending list with its figure.
+Every PMOS of stadac_retime and stadac_clkgate is now pfet_01v8_hvt, the device of the PDK's own logic cells. At
+L = 0.15 it leaks 74 pA per um at ff_hot and gives about two thirds of the pfet_01v8 current (0.68 at ff_hot, 0.64
+at ss_cold, with 1.98 V and 1.62 V of gate drive), so each width grew by half to keep the edges. The keepers stay at
+0.42 um. Both output chains of the flip-flop changed alike, so Q and QB still pass the same mix of devices.
+
+In its power-down state a flip-flop now draws 0.56 nA and the clock gate 0.19 to 0.43 nA (schematic, the same hand runs
+at ff_hot). ``signoff sim signoff/stadac.toml standby --corner ff_hot`` (schematic, seed 1) gives 0.38 uA, of which
+AVDD draws 0.13 uA and DVDD 0.25 uA (averaged from 1 to 2 us). Most of the DVDD figure is the charge of clkb, the
+one node that still toggles in power-down.
+
+``signoff sim signoff/stadac.toml function`` at the four corners (schematic, seed 1, 32 CPU minutes in all) gave the
+same settled-sample error, gate crossing and common-node excursion as before to within 2 mV, and a crossing skew
+of 63 to 89 ps, against 70 to 93 ps before. The flip-flop's clock-to-output delay grew by about 85 ps at tt,
+alike in every cell.
+
+The transistors are now well inside the 2.5 uA that the budget allows them, but the row stays pending until the
+standby bench runs the decoder's gate netlist on the PDK's transistor cells, whose leakage is not in the figure.

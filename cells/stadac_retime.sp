@@ -57,15 +57,15 @@ xtkrn tkn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * two falling stages from the slave on, and the Q/QB skew moves little with the corner.
 xq1n q1 s VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ equal rise and fall into the second stage
 xq1p q1 s DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xq2n q2 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq2p q2 q1 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xq3n Q q2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ about 140 ps edges into a weight 16 driver at tt
-xq3p Q q2 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=11.4 l=0.15 ad=3.306 as=3.306 pd=23.38 ps=23.38 $ the driver's L=2 input slows the rising edge
+xq2n q2 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq2p q2 q1 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xq3n Q q2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ sized for the hold and keeper gates of a weight 16 driver, so the MSB cells do not lag
+xq3p Q q2 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=22.8 l=0.15 ad=6.612 as=6.612 pd=46.18 ps=46.18 $ the driver's L=2 input slows the rising edge
 xb1n b1 t VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xb1p b1 t DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xb2n b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2p b2 b1 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xb3n QB b2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xb3p QB b2 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=11.4 l=0.15 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xb2n b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2p b2 b1 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xb3n QB b2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xb3p QB b2 DVDD DVDD sky130_fd_pr__pfet_01v8_hvt w=22.8 l=0.15 ad=6.612 as=6.612 pd=46.18 ps=46.18
 
 .ends stadac_retime

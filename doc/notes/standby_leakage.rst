@@ -39,15 +39,15 @@ L = 0.15 it leaks 74 pA per um at ff_hot and gives about two thirds of the pfet_
 at ss_cold, with 1.98 V and 1.62 V of gate drive), so each width grew by half to keep the edges. The keepers stay at
 0.42 um. Both output chains of the flip-flop changed alike, so Q and QB still pass the same mix of devices.
 
-In its power-down state a flip-flop now draws 0.56 nA and the clock gate 0.19 to 0.43 nA (schematic, the same hand runs
-at ff_hot). ``signoff sim signoff/stadac.toml standby --corner ff_hot`` (schematic, seed 1) gives 0.38 uA, of which
-AVDD draws 0.13 uA and DVDD 0.25 uA (averaged from 1 to 2 us). Most of the DVDD figure is the charge of clkb, the
-one node that still toggles in power-down.
+In its power-down state a flip-flop now draws 0.52 nA and the clock gate 0.19 to 0.43 nA (schematic, the same hand
+runs at ff_hot). The driver, reworked since for its operating point (see "Drivers took most of a static code's
+iterations"), draws 0.24 nA at weight 16, against 2.3 nA before.
 
-``signoff sim signoff/stadac.toml function`` at the four corners (schematic, seed 1, 32 CPU minutes in all) gave the
-same settled-sample error, gate crossing and common-node excursion as before to within 2 mV, and a crossing skew
-of 63 to 89 ps, against 70 to 93 ps before. The flip-flop's clock-to-output delay grew by about 85 ps at tt,
-alike in every cell.
+``signoff sim signoff/stadac.toml standby --corner ff_hot`` (schematic, seed 1) gives 0.35 uA with every change
+in, of which AVDD draws 0.13 uA and DVDD 0.22 uA (averaged from 1 to 2 us). Most of the DVDD figure is the charge
+of clkb, the one node that still toggles in power-down. With the hvt flip-flops and clock gate alone it gave
+0.38 uA, and ``signoff sim signoff/stadac.toml function`` then gave the same settled-sample error, gate crossing
+and common-node excursion as before to within 2 mV at every corner (schematic, seed 1, 32 CPU minutes).
 
 The transistors are now well inside the 2.5 uA that the budget allows them, but the row stays pending until the
 standby bench runs the decoder's gate netlist on the PDK's transistor cells, whose leakage is not in the figure.

@@ -172,8 +172,9 @@ def standby(folder):
     waves = read_wrdata(folder / "out.txt", ["avdd", "dvdd"])
     time = waves["avdd"][0]
     start, stop = 1e-6, 1e-6 + 20 * stimulus.PERIOD
-    current = -(waves["avdd"][1] + waves["dvdd"][1])
-    return {"i_ua": average(time, current, start, stop) * 1e6}
+    analog = -average(time, waves["avdd"][1], start, stop) * 1e6
+    digital = -average(time, waves["dvdd"][1], start, stop) * 1e6
+    return {"i_ua": analog + digital, "i_avdd_ua": analog, "i_dvdd_ua": digital}
 
 
 def power(folder):

@@ -3,9 +3,9 @@
 * only once the other gate is low. Both switches conduct through every transition.
 * The switch body sits on C, so the whole gate oxide couples the gate swing into C. The fast pull-up
 * stops one NMOS threshold below DVDD and the pull-downs are slow, which keeps the dip on C small.
-* Every node is driven by a conducting device in both input states, so an operating point from scratch
-* needs no gmin stepping: the pull-up is fed from an inverter of the other gate, the hold stacks cut
-* the cross-coupling at DC, and a weak keeper sets the high level at DVDD.
+* Every node is held by a conducting device in both input states, which halves the Newton iterations of
+* an operating point from scratch at ss_cold. The pull-up is fed from an inverter of the other gate, each
+* hold acts only while the opposite input is high, and a weak keeper takes the high level to DVDD.
 * Widths scale with the weight from 0.42 um a unit, so the 1 and 16 unit cells see the same edges.
 
 * GP = NOR(Q, GN)

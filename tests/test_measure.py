@@ -236,6 +236,31 @@ def test_crossings_of_two_ramps():
     assert post.crossings(time, falling, rising) == pytest.approx([0.7])
 
 
+def test_crossing_points_give_the_time_too():
+    time = np.linspace(0, 1e-9, 11)
+    rising, falling = 1.8e9 * time, 1.8 * (1 - 1e9 * time) - 0.4
+    when, level = post.crossing_points(time, rising, falling)
+    assert when == pytest.approx([1.4 / 3.6 * 1e-9])
+    assert level == pytest.approx([0.7])
+
+
+@pytest.mark.parametrize("times", [[10.02e-9, 10.09e-9, 60.05e-9], [60.05e-9, 10.09e-9, 10.02e-9]])
+def test_skew_is_the_widest_spread_after_one_edge(times):
+    # 70 ps after the first edge; the lone crossing after the second edge spreads nothing
+    assert post.skew([10e-9, 60e-9], times, 25e-9) == pytest.approx(70e-12)
+
+
+def test_skew_keeps_edges_apart():
+    # Crossings 50 ns apart belong to two edges, not to one spread of 50 ns
+    assert post.skew([60e-9, 10e-9], [10.01e-9, 60.03e-9, 60.01e-9], 25e-9) == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("edges, times", [([], [1e-9]), ([1e-9], [])])
+def test_skew_refuses_nothing(edges, times):
+    with pytest.raises(MeasureError):
+        post.skew(edges, times, 25e-9)
+
+
 def test_excursion_beyond_the_settled_span():
     time = np.linspace(0, 40e-9, 4001)
     # Steps from 0.8 V to 0.7 V at 10 ns with a dip to 0.5 V
@@ -248,6 +273,30 @@ def test_average_of_a_square_wave_over_whole_periods():
     time = np.linspace(0, 1e-6, 100001)
     value = np.where((time % 50e-9) < 25e-9, 3e-3, 1e-3)
     assert post.average(time, value, 0.1e-6, 0.6e-6) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_standby_adds_both_supplies_drawn(tmp_path):
+    time = np.linspace(0, 2.2e-6, 2201)
+    # A supply source that feeds the macro carries a negative current in ngspice
+    analog, digital = -0.13e-6 * np.ones_like(time), -0.22e-6 - 0.1e-6 * np.sign(np.sin(2e7 * np.pi * time))
+    rows = [f"{t} {a} {t} {d}" for t, a, d in zip(time, analog, digital)]
+    (tmp_path / "out.txt").write_text("\n".join(rows) + "\n")
+    figures = post.standby(tmp_path)
+    assert figures["i_avdd_ua"] == pytest.approx(0.13, abs=1e-3)
+    assert figures["i_dvdd_ua"] == pytest.approx(0.22, abs=2e-3)
+    assert figures["i_ua"] == pytest.approx(0.35, abs=2e-3)
+
+
+def test_standby_refuses_a_short_run(tmp_path):
+    time = np.linspace(0, 1.5e-6, 151)
+    (tmp_path / "out.txt").write_text("\n".join(f"{t} -1e-7 {t} -1e-7" for t in time) + "\n")
+    with pytest.raises(MeasureError):
+        post.standby(tmp_path)
+
+
+def test_standby_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        post.standby(tmp_path)
 
 
 def write_static(folder, levels_p, levels_n, feedback=None):

@@ -83,7 +83,80 @@ column names the bench or run that covers the finding now, or the later work tha
      - minor
      - Kept. The record is not shortened.
      - ``sine`` at tt (sine_typ).
+   * - R11
+     - The full-scale current spanned 1.05 to 1.35 mA over 30 seeds at ss_cold, and the closed loop settled FB at
+       0.461 V for seed 1 at tt against VREF of 0.5 V. The amplifier's two tail sources with a resistor between them
+       turned tail and mirror mismatch into input offset.
+     - serious
+     - One tail and an undegenerated pfet_01v8_lvt pair of 100/3 in weak inversion, with an nfet_01v8_lvt mirror of
+       12/12 (stadac_refamp). The slew that the pair no longer gives comes from a slew boost at wake-up (R12).
+     - ``static`` prints ``fb_offset_mv`` for each of the 30 seeds at every corner; ``loop`` at every corner.
+   * - R12
+     - At wake-up at ff_hot IOUTP overshot to 1.5 mA before settling at 1.13 mA (33 %). VCASC stayed parked at
+       AVDD until the cascode bias's replica conducted, so FB read nothing and the loop drove VBP past its level.
+     - serious
+     - The cascode bias holds VCASC near VSS for about 0.4 us after release, the amplifier adds four tail currents
+       to its first stage while a two-unit replica on VBP is still off, and a zero resistor in series with the
+       Miller capacitor stops VBP without overshoot.
+     - ``wakeup`` prints ``overshoot_pct`` and ``vbp_slew_v_us`` at every corner.
+   * - R13
+     - Standby drew 12.3 uA at ff_hot, DVDD leakage of the flip-flops' output stages, the drivers and the clock
+       buffer, before the decoder's current is counted.
+     - serious
+     - Every PMOS of the flip-flops and the clock gate is pfet_01v8_hvt at one and a half times the width, and the
+       reworked driver (R14) leaks a tenth of the old one. The decoder's gate netlist is not yet in the bench.
+     - ``standby`` at ff_hot prints AVDD and DVDD apart. The decoder's share waits for its routed netlist
+       (``standby_logic`` in signoff/pending).
+   * - R14
+     - Under ngbehavior=hsa each code of the static DC sweep was a new operating point from scratch, and the closed
+       reference loop and the drivers needed gmin stepping there: about 430 Newton iterations and 6 to 9 CPU
+       minutes a seed, past CI's limit once the seeds run at four corners.
+     - serious
+     - The static deck holds one event-driven instance that never switches, so ngspice's DC sweep continues each
+       code from the last solution and restarts only where that fails. Every node of the driver now has a
+       conducting path in both input states, so those restarts converge without gmin stepping. The reference
+       loop itself still needs gmin stepping from scratch (see the note on the static sweep's convergence).
+     - ``static`` at every corner, with its CPU time printed by ``.ci/run``; the exact per-code sweep gave the same
+       DNL and INL on one seed at tt and one at ss_cold.
+   * - R15
+     - The locked DNL and INL rows ran their seeds at tt only, where the specification binds them at every corner.
+     - serious
+     - The locked rows list the four corners, so 30 seeds run at each.
+     - ``signoff run`` in CI: dnl, inl and inl_stretch at every corner.
+   * - R16
+     - The note on the static sweep's convergence placed its runs in a scratch folder outside the project and named
+       who owned it.
+     - minor
+     - The note now says what was run and where its figures are recorded, in the project's own terms.
+     - Reading the note.
+
+We found more while this work was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The sine bench took SFDR from the output resampled at 8 points a clock period. The switching glitches
+       aliased into the band, so the figure hung on the phase of the grid: 60.39 dBc at tt, where the continuous
+       output gives 58.19 dBc.
+     - serious
+     - SFDR from the exact Fourier series of the piecewise-linear output (see the note on the sine spectrum).
+     - ``sine`` at tt; tests of the spectrum with a glitch that point samples miss.
+   * - S2
+     - With the reworked driver sized to its weight, the binary cells crossed 111 ps after the first cell at
+       ss_cold, over the 100 ps budget, because a small device's fixed junction perimeter slows it.
+     - minor
+     - The flip-flop's last output stages doubled, and the binary drivers take weights of 2.3 and 1.7.
+     - ``function`` prints ``skew_ps`` at every corner.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
-``[[fault]]`` entry now (tests/faults/miller_small.patch, caught by ``loop_pm``). The other three wait for the parts
-they test (the model, the drawn array and the logic bench) and stand in signoff/pending.
+``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's
+drain strapped to the neighbouring cell's line is one of signoff/array.toml (tests/faults/strapped_drain.patch,
+caught by the array's LVS). The other two wait for the parts they test (the model and the logic bench) and stand in
+signoff/pending.

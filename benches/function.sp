@@ -20,7 +20,9 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 
 .control
 set num_threads=1
-save v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xarray.s_c00_u00) @m.xdut.xcore.xarray.xs_c00_u00.msky130_fd_pr__pfet_01v8[vdsat]
+* The source margin is read on the reference cell's first unit, which has the array's geometry, bias and
+* cascode gate. The drawn array's inner nodes carry no label to probe.
+save v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xref.s0) @m.xdut.xcore.xref.xsource0.msky130_fd_pr__pfet_01v8[vdsat]
 save v(xdut.xcore.gp0) v(xdut.xcore.gn0) v(xdut.xcore.c0)
 save v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.c1)
 save v(xdut.xcore.gp2) v(xdut.xcore.gn2) v(xdut.xcore.c2)
@@ -42,7 +44,7 @@ save v(xdut.xcore.gp17) v(xdut.xcore.gn17) v(xdut.xcore.c17)
 save v(xdut.xcore.gp18) v(xdut.xcore.gn18) v(xdut.xcore.c18)
 save v(xdut.xcore.gp19) v(xdut.xcore.gn19) v(xdut.xcore.c19)
 tran 5n 4229n
-wrdata out.txt v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xarray.s_c00_u00) @m.xdut.xcore.xarray.xs_c00_u00.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata out.txt v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xref.s0) @m.xdut.xcore.xref.xsource0.msky130_fd_pr__pfet_01v8[vdsat]
 wrdata cells.txt v(xdut.xcore.gp0) v(xdut.xcore.gn0) v(xdut.xcore.c0) v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.c1) v(xdut.xcore.gp2) v(xdut.xcore.gn2) v(xdut.xcore.c2) v(xdut.xcore.gp3) v(xdut.xcore.gn3) v(xdut.xcore.c3) v(xdut.xcore.gp4) v(xdut.xcore.gn4) v(xdut.xcore.c4) v(xdut.xcore.gp5) v(xdut.xcore.gn5) v(xdut.xcore.c5) v(xdut.xcore.gp6) v(xdut.xcore.gn6) v(xdut.xcore.c6) v(xdut.xcore.gp7) v(xdut.xcore.gn7) v(xdut.xcore.c7) v(xdut.xcore.gp8) v(xdut.xcore.gn8) v(xdut.xcore.c8) v(xdut.xcore.gp9) v(xdut.xcore.gn9) v(xdut.xcore.c9) v(xdut.xcore.gp10) v(xdut.xcore.gn10) v(xdut.xcore.c10) v(xdut.xcore.gp11) v(xdut.xcore.gn11) v(xdut.xcore.c11) v(xdut.xcore.gp12) v(xdut.xcore.gn12) v(xdut.xcore.c12) v(xdut.xcore.gp13) v(xdut.xcore.gn13) v(xdut.xcore.c13) v(xdut.xcore.gp14) v(xdut.xcore.gn14) v(xdut.xcore.c14) v(xdut.xcore.gp15) v(xdut.xcore.gn15) v(xdut.xcore.c15) v(xdut.xcore.gp16) v(xdut.xcore.gn16) v(xdut.xcore.c16) v(xdut.xcore.gp17) v(xdut.xcore.gn17) v(xdut.xcore.c17) v(xdut.xcore.gp18) v(xdut.xcore.gn18) v(xdut.xcore.c18) v(xdut.xcore.gp19) v(xdut.xcore.gn19) v(xdut.xcore.c19)
 .endc
 .end

@@ -12,8 +12,6 @@ xarray AVDD VBP VCASC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14
 + C15 C16 C17 C18 C19 stadac_array
 
 * DRIVERS AND SWITCH PAIRS
-* The binary drivers are sized above their weight because the fixed junction perimeter of their small
-* devices slows them, most at ss_cold. With 2.3 and 1.7 their crossings line up with the NSB cells.
 xdrv0 DVDD VSS Q0 QB0 GP0 GN0 stadac_swdrv weight=16
 xsw0 C0 GP0 GN0 IOUTP IOUTN stadac_switch weight=16
 xdrv1 DVDD VSS Q1 QB1 GP1 GN1 stadac_swdrv weight=16
@@ -50,9 +48,9 @@ xdrv16 DVDD VSS Q16 QB16 GP16 GN16 stadac_swdrv weight=4
 xsw16 C16 GP16 GN16 IOUTP IOUTN stadac_switch weight=4
 xdrv17 DVDD VSS Q17 QB17 GP17 GN17 stadac_swdrv weight=4
 xsw17 C17 GP17 GN17 IOUTP IOUTN stadac_switch weight=4
-xdrv18 DVDD VSS Q18 QB18 GP18 GN18 stadac_swdrv weight=2.3
+xdrv18 DVDD VSS Q18 QB18 GP18 GN18 stadac_swdrv weight=2
 xsw18 C18 GP18 GN18 IOUTP IOUTN stadac_switch weight=2
-xdrv19 DVDD VSS Q19 QB19 GP19 GN19 stadac_swdrv weight=1.7
+xdrv19 DVDD VSS Q19 QB19 GP19 GN19 stadac_swdrv weight=1
 xsw19 C19 GP19 GN19 IOUTP IOUTN stadac_switch weight=1
 
 * ESTIMATED WIRE LOADS

@@ -103,8 +103,10 @@ column names the bench or run that covers the finding now, or the later work tha
      - Standby drew 12.3 uA at ff_hot, DVDD leakage of the flip-flops' output stages, the drivers and the clock
        buffer, before the decoder's current is counted.
      - serious
-     - Every PMOS of the flip-flops and the clock gate is pfet_01v8_hvt at one and a half times the width, and the
-       reworked driver (R14) leaks a tenth of the old one. The decoder's gate netlist is not yet in the bench.
+     - Every PMOS of the flip-flops and the clock gate is pfet_01v8_hvt at one and a half times the width. The
+       drivers are the landed ones, which draw 2.3 nA at weight 16 in power-down; a rework that leaked a tenth of
+       that cost 1.3 dB of SFDR and was withdrawn (see the note on the driver's operating point). The decoder's gate
+       netlist is not yet in the bench.
      - ``standby`` at ff_hot prints AVDD and DVDD apart. The decoder's share waits for its routed netlist
        (``standby_logic`` in signoff/pending).
    * - R14
@@ -113,9 +115,10 @@ column names the bench or run that covers the finding now, or the later work tha
        minutes a seed, past CI's limit once the seeds run at four corners.
      - serious
      - The static deck holds one event-driven instance that never switches, so ngspice's DC sweep continues each
-       code from the last solution and restarts only where that fails. Every node of the driver now has a
-       conducting path in both input states, so those restarts converge without gmin stepping. The reference
-       loop itself still needs gmin stepping from scratch (see the note on the static sweep's convergence).
+       code from the last solution and restarts only where that fails, and with the continuation the deck solves
+       with KLU. The reference loop itself still needs gmin stepping from scratch, and so do the codes whose
+       continuation fails (see the note on the static sweep's convergence). A driver with a conducting path on
+       every node cut those restarts but cost 1.3 dB of SFDR, and was withdrawn.
      - ``static`` at every corner, with its CPU time printed by ``.ci/run``; the exact per-code sweep gave the same
        DNL and INL on one seed at tt and one at ss_cold.
    * - R15
@@ -149,11 +152,32 @@ We found more while this work was done:
      - SFDR from the exact Fourier series of the piecewise-linear output (see the note on the sine spectrum).
      - ``sine`` at tt; tests of the spectrum with a glitch that point samples miss.
    * - S2
-     - With the reworked driver sized to its weight, the binary cells crossed 111 ps after the first cell at
-       ss_cold, over the 100 ps budget, because a small device's fixed junction perimeter slows it.
+     - With the reworked driver (since withdrawn) sized to its weight, the binary cells crossed 111 ps after the
+       first cell at ss_cold, over the 100 ps budget, because a small device's fixed junction perimeter slows it.
      - minor
-     - The flip-flop's last output stages doubled, and the binary drivers take weights of 2.3 and 1.7.
+     - The flip-flop's last output stages doubled, which stays. The driver went back to the landed one, whose
+       binary cells take weights 2 and 1 (see the note on the binary cells' skew).
      - ``function`` prints ``skew_ps`` at every corner.
+   * - S3
+     - The driver reworked for R14 lowered SFDR at tt from 56.86 to 55.57 dBc on the extracted array, under the
+       specification's 56 dBc, with the third harmonic largest.
+     - serious
+     - The rework was withdrawn and the landed driver kept (see the note on the driver's operating point).
+     - ``sine`` at tt in CI.
+   * - S4
+     - At the crossing of ss with 1.62 V and 85 C the crossing skew passed the plan's 100 ps: 94 ps on the nominal
+       device, up to 131 ps with mismatch. The weight 1 cell crosses last; the MSB and NSB cells lie within 25 ps.
+     - minor
+     - None. A cell's timing error weighs by its share of the full scale, so 131 ps on the weight 1 cell gives a spur
+       near -103 dBc, far below the budget's -75 dBc. SFDR at that crossing is recorded.
+     - ``make crossings`` and the sine at ss_hot_rlow, in the record of the closing runs.
+   * - S5
+     - The sine at ss with 1.62 V and 85 C gave 54.1 to 54.6 dBc, and at tt the sine row holds 56.9 dBc against its
+       56 dBc. The third harmonic is the largest spur, and the settled samples alone give 64.6 dBc at tt and 64.9 dBc
+       at ss_hot, so it comes from the transitions.
+     - serious
+     - Open. No row binds the sine outside tt, and the cause is not found yet (see the record of the closing runs).
+     - ``sine`` at tt in CI; the sines of the closing runs.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
 ``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's

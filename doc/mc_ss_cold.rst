@@ -1,6 +1,10 @@
 Mismatch run at ss_cold
 =======================
 
+This record is of the first circuit, before the reference amplifier was reworked for its offset and before the
+array was drawn. CI's ``signoff run`` now runs the same 30 seeds at every corner on the extracted array, and its
+figures are in the README. The record stays because the note on full scale and mismatch starts from it.
+
 ``make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30 JOBS=6`` was run once on commit a2be109, on the schematic (no block is
 drawn yet), with the PDK's mismatch models and seeds 1 to 30. It took 77 minutes of wall time on six cores
 (258 CPU minutes, about 8.6 minutes a seed, see the note on the static sweep's convergence). What it printed:

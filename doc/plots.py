@@ -1,8 +1,8 @@
 """Datasheet plots from the run folders of a `signoff run` or `signoff sim`.
 
 Run as `python3 doc/plots.py SPEC_FOLDER`, where SPEC_FOLDER is build/signoff/stadac/spec or the spec folder under a
-`signoff sim --out`. Writes doc/linearity.png, doc/spectrum.png and doc/wakeup.png from the runs that it finds,
-and names each run in its plot's title.
+`signoff sim --out`. Writes doc/linearity.png, doc/spectrum.png and doc/wakeup.png from the runs that it finds (the static run of the
+largest INL, the first sine run and the slowest wake-up), and names each run in its plot's title.
 """
 
 import sys
@@ -30,7 +30,7 @@ def linearity(run):
     axes[1].plot(np.arange(1, 256), dnl, lw=0.8)
     axes[1].set_ylabel("DNL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"Static linearity, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    axes[0].set_title(f"Static linearity, schematic blocks and extracted array, {run.parent.name}/{run.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "linearity.png", dpi=100)
 
@@ -45,7 +45,7 @@ def spectrum(run):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
     axes.set_ylim(-100, 5)
-    axes.set_title(f"2.305 MHz full-scale sine, 512 samples, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    axes.set_title(f"2.305 MHz sine, 512 samples, schematic blocks and extracted array, {run.parent.name}/{run.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "spectrum.png", dpi=100)
 
@@ -59,7 +59,7 @@ def wakeup(run):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("mA")
     axes.legend(fontsize=8)
-    axes.set_title(f"Wake-up with code 255, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    axes.set_title(f"Wake-up with code 255, schematic blocks and extracted array, {run.parent.name}/{run.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "wakeup.png", dpi=100)
 
@@ -68,13 +68,23 @@ def main(arguments):
     if len(arguments) != 1 or not Path(arguments[0]).is_dir():
         raise SystemExit("usage: python3 doc/plots.py SPEC_FOLDER")
     spec = Path(arguments[0])
-    plots = {"static": linearity, "sine": spectrum, "wakeup": wakeup}
-    for bench, draw in plots.items():
+    plots = {"static": (linearity, "inl_lsb"), "sine": (spectrum, None), "wakeup": (wakeup, "t_wake_us")}
+    for bench, (draw, worst) in plots.items():
         runs = sorted(run for run in (spec / bench).glob("*") if (run / "out.txt").is_file())
         if not runs:
             raise SystemExit(f"no {bench} run with an out.txt under {spec}")
-        draw(runs[0])
-        print(f"{bench}: plotted {runs[0]}")
+        run = max(runs, key=lambda run: printed(run, worst)) if worst else runs[0]
+        draw(run)
+        print(f"{bench}: plotted {run}")
+
+
+def printed(run, name):
+    """A figure that the post script printed as NAME = VALUE in the run's post.log."""
+    for line in (run / "post.log").read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise SystemExit(f"{run} printed no {name}")
 
 
 if __name__ == "__main__":

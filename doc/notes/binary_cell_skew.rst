@@ -1,6 +1,9 @@
 Binary cells crossed late at ss_cold
 ====================================
 
+This case arose with a reworked driver that was later withdrawn (see "Drivers took most of a static code's
+iterations"). The flip-flop's stronger output stages stay; the binary drivers went back with the landed driver.
+
 What we saw
 -----------
 
@@ -22,8 +25,14 @@ in a weight 16 cell, nearly doubling the flip-flop's load.
 Fix
 ---
 
-- The flip-flop's last two output stages (both Q and QB) doubled in width.
-- The binary drivers take weight 2.3 and 1.7 in place of 2 and 1. Their switches keep weights 2 and 1.
+- The flip-flop's last two output stages (both Q and QB) doubled in width. This stays.
+- The binary drivers took weight 2.3 and 1.7 in place of 2 and 1, with their switches at weights 2 and 1. This
+  went with the reworked driver.
 
 The same testbench then gave 46 ps at ss_cold and 73 ps at ff_hot, and the function bench 31 to 82 ps over the
 four corners (the table in the note on the driver's operating point).
+
+With the landed driver back at weights 2 and 1 and the doubled flip-flop outputs, the function bench of the
+fresh-clone ``.ci/run`` of commit 44df053 (extracted array, nominal device) gave a skew of 32 ps at tt, 54 ps at
+ss_cold, 51 ps at ss_cold_rhigh and 59 ps at ff_hot. At the crossings of ss and ff with 1.62 V and 85 C it passes
+100 ps, with the weight 1 cell last (see the record of the closing runs).

@@ -1,6 +1,9 @@
 Drivers took most of a static code's iterations
 ===============================================
 
+The rework that this note describes was withdrawn, and the drivers are the landed ones again (see "Withdrawn" at
+the end). The note stays as the record of the attempt.
+
 What we saw
 -----------
 
@@ -40,11 +43,11 @@ We tried the parts one at a time on every third code at ss_cold (86 codes, itera
 
 All three together gave 18.
 
-Fix
----
+Rework, since withdrawn
+-----------------------
 
-The driver keeps its timing scheme (a gate falls on its input edge through the L = 2 NMOS and rises once the
-other gate is low, through a diode drop), and every node now has a conducting path in both input states:
+The driver kept its timing scheme (a gate falls on its input edge through the L = 2 NMOS and rises once the
+other gate is low, through a diode drop), and every node had a conducting path in both input states:
 
 - The pull-up is fed from an inverter of the other gate, so its top node is always driven, and the node below
   the input PMOS is pulled to VSS while the other gate is high.
@@ -53,12 +56,12 @@ other gate is low, through a diode drop), and every node now has a conducting pa
 - A weak keeper (0.42 um a unit, L = 1), gated by the cell's own input, takes the high gate to DVDD after the
   fast rise.
 
-In power-down the weight 16 driver now draws 0.24 nA at ff_hot (2.3 nA before).
+In power-down the weight 16 driver drew 0.24 nA at ff_hot (2.3 nA before).
 
 The full-swing gate moves the common node more (the accumulated switch oxide couples into C), and the heavier
 gates on Q slowed the MSB cells. The flip-flop's last two output stages doubled in width, and the binary drivers
 are sized above their weight (see "Binary cells crossed late at ss_cold"). ``signoff sim signoff/stadac.toml
-function`` (schematic, seed 1, 38 CPU minutes for the four corners) gives:
+function`` (schematic, seed 1, 38 CPU minutes for the four corners) gave:
 
 =============  =============  ========  =====================  =====
 corner         settled error  crossing  common-node excursion  skew
@@ -71,4 +74,19 @@ ff_hot         0.0047 LSB     0.347 V   0.205 V                82 ps
 
 Against the driver before, the crossing fell (0.130 V to 0.071 V at ss_cold), the settled error fell about
 fourfold because the high gate no longer creeps, the skew fell, and the excursion rose (0.163 V to 0.205 V at
-ff_hot). The excursion keeps 45 mV to its 0.25 V budget at ff_hot.
+ff_hot). The excursion kept 45 mV to its 0.25 V budget at ff_hot.
+
+Withdrawn
+---------
+
+With the reworked driver in the whole macro, ``signoff sim signoff/stadac.toml sine --corner tt`` gave 55.57 dBc
+on the extracted array, under the specification's 56 dBc, with the largest spur the third harmonic. The same run
+with the landed driver gave 56.86 dBc (commit ea1eeee with the driver and its cell weights put back, 1427 CPU
+seconds), and with the reworked driver on the schematic array 56.92 dBc. So the rework cost 1.3 dB of SFDR. The
+full-swing gate moves the common node more, and that charge reaches the output at every transition.
+
+Two things made the rework worth less than it first seemed. The static sweep no longer solves each code from
+scratch (see "Static sweep restarts its operating point at every code"), so the driver's restarts cost far less
+than this note's first table shows. And the hvt flip-flops and clock gate alone brought the power-down current
+within its budget (see "Power-down current over its limit"). So the driver went back to the landed one, with the
+binary cells at weights 2 and 1, and the flip-flop's doubled output stages stayed.

@@ -40,14 +40,14 @@ at ss_cold, with 1.98 V and 1.62 V of gate drive), so each width grew by half to
 0.42 um. Both output chains of the flip-flop changed alike, so Q and QB still pass the same mix of devices.
 
 In its power-down state a flip-flop now draws 0.52 nA and the clock gate 0.19 to 0.43 nA (schematic, the same hand
-runs at ff_hot). The driver, reworked since for its operating point (see "Drivers took most of a static code's
-iterations"), draws 0.24 nA at weight 16, against 2.3 nA before.
+runs at ff_hot). A rework of the driver for its operating point drew 0.24 nA at weight 16, but it was withdrawn
+(see "Drivers took most of a static code's iterations"), so the landed drivers' 2.3 nA at weight 16 are in the
+figure below.
 
-``signoff sim signoff/stadac.toml standby --corner ff_hot`` (schematic, seed 1) gives 0.35 uA with every change
-in, of which AVDD draws 0.13 uA and DVDD 0.22 uA (averaged from 1 to 2 us). Most of the DVDD figure is the charge
-of clkb, the one node that still toggles in power-down. With the hvt flip-flops and clock gate alone it gave
-0.38 uA, and ``signoff sim signoff/stadac.toml function`` then gave the same settled-sample error, gate crossing
-and common-node excursion as before to within 2 mV at every corner (schematic, seed 1, 32 CPU minutes).
+In the fresh-clone ``.ci/run`` of commit 44df053 (schematic blocks, extracted array), ``standby`` at ff_hot gave
+0.39 uA, of which AVDD drew 0.14 uA and DVDD 0.25 uA (averaged from 1 to 2 us). Most of the DVDD figure is the
+charge of clkb, the one node that still toggles in power-down. The function bench of the same run gave a settled
+error of 0.027 to 0.109 LSB over the four corners.
 
 The transistors are now well inside the 2.5 uA that the budget allows them, but the row stays pending until the
 standby bench runs the decoder's gate netlist on the PDK's transistor cells, whose leakage is not in the figure.

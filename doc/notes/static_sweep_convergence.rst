@@ -31,7 +31,7 @@ reduced the circuit in hand runs of the static and loop decks, each with the sig
 - ``itl1=1000`` does not help: Newton from scratch does not converge at all, it is not merely slow.
 - ``.nodeset`` of VBP and FB lets the loop alone converge, but values good at one corner are too far off at
   another.
-- KLU makes the from-scratch sweep ten times worse, so the static deck keeps the default solver.
+- KLU makes the from-scratch sweep ten times worse (it pays off only once the sweep continues, below).
 
 Fix
 ---
@@ -90,3 +90,39 @@ The aim of 30 CPU seconds a seed at ss_cold is met at ff_hot and for the easier 
 average at ss_cold but not for its slowest seeds (about two minutes for seed 12) nor at ss_cold_rhigh, so 120 seeded
 runs still take about 100 CPU minutes. A defined DC path on every driver node should bring the sweep near the
 diagnostic's 11 s a seed.
+
+Then
+----
+
+A driver with a conducting path on every node cut its iterations by half (see "Drivers took most of a static
+code's iterations"), but it cost 1.3 dB of SFDR and was withdrawn, so the drivers are the landed ones.
+
+What brought the sweep inside its aim is the solver. With the continuation each code is a few Newton iterations
+on a matrix of fixed pattern, and there KLU is faster than the default sparse solver, the reverse of the
+from-scratch sweep. Seed 1 at ss_cold (the deck of ``signoff sim signoff/stadac.toml static --corner ss_cold
+--samples 2 -j 1`` on the final circuit, rerun by hand in its folder with and without ``klu``, schematic, seven
+other simulations beside it) took 18612 iterations and 43.6 CPU seconds with KLU, and 20181 iterations and
+79.8 s without it. The 256 levels of the two runs differed by 29 nV at most, 1.2e-5 LSB. The static deck now
+solves with KLU.
+
+In the fresh-clone ``.ci/run`` of commit 44df053 (extracted array, 30 seeds at each corner, eight runs side by
+side on 8 cores with up to two other simulations beside them, time from each run's files, so wall time):
+
+============== ============ ============ ====================== ================ ================
+corner         a seed, mean slowest seed Newton iterations      worst DNL        worst INL
+============== ============ ============ ====================== ================ ================
+tt             37 s         56 s         8539 to 15767          0.128 LSB        0.181 LSB
+ss_cold        69 s         159 s        7683 to 38588          0.131 LSB        0.185 LSB
+ss_cold_rhigh  75 s         183 s        8018 to 66702          0.150 LSB        0.214 LSB
+ff_hot         29 s         86 s         7209 to 30170          0.112 LSB        0.157 LSB
+============== ============ ============ ====================== ================ ================
+
+Eight runs side by side take longer each than one alone: the ``signoff sim`` run of two ss_cold seeds above took
+67 CPU seconds, 34 a seed. So the aim of 30 CPU seconds a seed at ss_cold is not met, and a minute at most is not
+met for the slower seeds. What remains is the codes whose continuation fails and which fall back to gmin stepping
+from scratch, up to about 75 codes a seed at ss_cold_rhigh (counted from the gmin stepping lines of the logs). CI's
+time is on the pending list.
+
+At ff_hot three seeds (4, 19 and 25) had one or two codes where gmin and source stepping both failed and ngspice
+fell back to its transient operating point, which the sign-off tool notes. Seed 4 rerun by hand with the default
+solver in place of KLU converged without it, and its 256 levels agreed with the KLU run within 0.19 uV, 1e-4 LSB.

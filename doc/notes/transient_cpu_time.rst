@@ -92,3 +92,11 @@ beside them, CPU time from ``/usr/bin/time``):
      - t_start_us 0.350 (0.35 with the default settings and 7.1 us)
 
 SFDR here is the exact figure of the note on the sine spectrum.
+
+On the final circuit, with the reworked reference amplifier, the hvt flip-flops and the extracted array, the sine at
+tt takes longer than on the landed one. ``signoff sim signoff/stadac.toml sine --corner tt`` on commit ea1eeee with
+the landed driver put back took 1427 CPU seconds (23.8 minutes) for 56.86 dBc, and the sine of the fresh-clone
+``.ci/run`` of commit 44df053 took 1555 s of wall time with eight runs beside it, for the same 56.86 dBc. So the
+sine took 20.7 CPU minutes on the landed circuit, just over the aim of 20, and takes 23.8 on the final one. Where the
+extra time of the final circuit goes was not profiled. ``make corners CORNER=ss VDD=1.62 T=-40`` took 27.4 minutes with six other simulations beside it. The sine's
+``minutes`` of 60 keeps twice the longest of these.

@@ -5,8 +5,9 @@ analog peripheral set. It steers 255 identical cascoded PMOS unit sources of 3.9
 full-scale current is 1 mA. A reference loop forces the 0.5 V reference across an on-chip res_high_po resistor and
 sets the gate bias of the array. A power-down pin parks the bias nodes and the switches and gates the clock.
 
-This first cut holds every block as transistors, with the decoder as RTL. Corners beyond typical, mismatch sign-off
-and the drawn array are the next work.
+Every block is a transistor circuit, and the unit array is drawn by a short KLayout script, checked by DRC and
+LVS, and simulated from its extracted netlist. The decoder is RTL. Its gate netlist, the real-number model and the
+datasheet are the next work.
 
 ## Block diagram
 
@@ -41,43 +42,64 @@ periods. Each driver pulls both switch gates low together for a short overlap at
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the PDK's models.
-The run that made each one is named beside it.
+The figures below come from the fresh-clone `.ci/run` of commit 44df053 (`signoff run` on both configurations,
+SIGNOFF OPEN with only the pending rows open, SIGNOFF PASS for the array), unless another run is named. Every block
+is simulated from its schematic except the unit array, which is the extracted layout (capacitance only), in
+ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four corners.
 
-The circuits have not changed since commit b90171c. Each `signoff sim` run below covered the four corners of the
-specification unless a corner is named. `make mc` is recorded in doc/ under "Mismatch run at ss_cold".
-
-| row | limit | figure | corners | run |
+| row | limit | figure | corners | source |
 |---|---|---|---|---|
-| sine_typ, SFDR of the 512-sample sine | 56 dBc or more | 60.4 dBc (ideal 8-bit record: 62.6) | tt | `signoff sim sine --corner tt`, 49 CPU minutes |
-| function, settled-sample error | 1 LSB or less | 0.012 to 0.022 LSB | all four | `signoff sim function` |
-| wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 1.08 to 1.50 us (worst ss_cold_rhigh) | all four | `signoff sim wakeup` |
-| startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.23 to 0.35 us (worst ss_cold_rhigh) | all four | `signoff sim startup` |
-| loop_pm, reference loop phase margin | 50 deg or more | 65.5 to 71.5 deg (worst ss_cold) | all four | `signoff sim loop` |
-| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.28 mW, decoder not included | tt | `signoff sim power --corner tt` |
-| standby, PD high with the clock running | 5 uA or less | 12.3 uA, **missed**, decoder not included | ff_hot | `signoff sim standby` |
-| dnl, worst of 30 seeds | 0.5 LSB or less | 0.17 LSB | tt | `.ci/run` on a fresh clone of commit ea4f4c0 (`signoff run`) |
-| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.22 LSB | tt | the same `.ci/run` |
-| dnl, worst of 30 seeds | 0.5 LSB or less | 0.17 LSB | ss_cold | `make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30` |
-| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.22 LSB | ss_cold | `make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30` |
+| sine_typ, SFDR of the 512-sample sine | 56 dBc or more | 56.9 dBc (ideal 8-bit record: 62.6) | tt | schematic, extracted array |
+| function, settled-sample error | 1 LSB or less | 0.027 to 0.109 LSB (worst ff_hot) | all four | schematic, extracted array |
+| wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.84 to 1.86 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
+| startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.36 to 0.82 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
+| loop_pm, reference loop phase margin | 50 deg or more | 89.5 to 92.1 deg (worst tt) | all four | schematic, extracted array |
+| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.28 mW, decoder not included | tt | schematic, extracted array |
+| standby, PD high with the clock running | 5 uA or less | 0.39 uA, decoder not included | ff_hot | schematic, extracted array |
+| dnl, worst of 30 seeds | 0.5 LSB or less | 0.128 (tt), 0.131 (ss_cold), 0.150 (ss_cold_rhigh), 0.112 LSB (ff_hot) | all four | schematic, extracted array |
+| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.181 (tt), 0.185 (ss_cold), 0.214 (ss_cold_rhigh), 0.157 LSB (ff_hot) | all four | schematic, extracted array |
+| weight_error, the array's own row | 0.25 LSB or less (the project's) | 0.117 LSB, worst of 30 seeds | all four | extracted array |
 
-The function bench also prints the figures that show the switching scheme at work:
+The power and standby rows stay pending until their benches run the decoder's gate netlist. FB sits within 2.03 mV
+of VREF on every seed at every corner, and the full-scale current spans 0.90 to 1.23 mA, which is the resistor's
+spread. The function bench also prints the figures that show the switching scheme at work:
 
-| corner | worst switch-gate crossing | worst common-node excursion | source Vsd less Vdsat | LSB (differential) |
-|---|---|---|---|---|
-| tt | 0.287 V | 0.104 V | 0.204 V | 3.92 mV |
-| ss_cold | 0.130 V | 0.121 V | 0.172 V | 4.74 mV |
-| ss_cold_rhigh | 0.131 V | 0.125 V | 0.155 V | 3.55 mV |
-| ff_hot | 0.445 V | 0.163 V | 0.251 V | 4.42 mV |
+| corner | worst switch-gate crossing | worst common-node excursion | source Vsd less Vdsat | crossing skew | LSB (differential) |
+|---|---|---|---|---|---|
+| tt | 0.289 V | 0.117 V | 0.205 V | 32 ps | 3.92 mV |
+| ss_cold | 0.133 V | 0.123 V | 0.177 V | 54 ps | 4.75 mV |
+| ss_cold_rhigh | 0.133 V | 0.145 V | 0.158 V | 51 ps | 3.56 mV |
+| ff_hot | 0.446 V | 0.167 V | 0.252 V | 59 ps | 4.43 mV |
 
-The loop bench prints the amplifier tail's Vsd margin, 0.21 V at its lowest (ss_cold), and a unity-gain frequency
-of 2.2 to 3.1 MHz. The full-scale current moves by several percent with mismatch because of the reference
-amplifier's offset (see the design note "Full scale moves with mismatch"), which no row binds.
+Wake-up overshoots its final current by 6.8 % at most (ss_cold), and the loop's unity-gain frequency is 4.8 to
+5.7 MHz.
 
-The `.ci/run` of commit ea4f4c0 on a fresh clone ran every row at its corners again and printed the same figures
-(SIGNOFF OPEN, with only the pending rows failing, in 63.5 minutes on 8 cores). Its runs drew the plots in doc/
-(linearity.png from static seed 1 at tt, spectrum.png from sine at tt, wakeup.png from wakeup at ff_hot), made by
-doc/plots.py, which names the run in each title.
+Outside CI, once (recorded in doc/ under "Closing runs over corners", on the same circuits):
+
+- `make crossings`: every row above that these benches give holds at the six crossings of process, supply,
+  temperature and passives. The lowest phase margin, 69.6 deg, is at ff, 1.98 V, -40 C with the resistors high.
+- `make corners CORNER=ss VDD=1.62 T=-40`: SFDR 60.9 dBc.
+- The sine at ss, 1.62 V, 85 C gave 54.2 dBc, which no row binds (the sine row is at tt). The third harmonic comes
+  from the transitions, not from the settled samples, and is open in the design review.
+- `make pdphase`: PD falling and rising at eight phases of the clock at tt and ss_cold gave no runt clock pulse
+  and no wrong code, and settled within 1.10 us.
+
+The `.ci/run` took 40.4 minutes on 8 cores and its sign-off runs 174.1 CPU minutes, with up to two other
+simulations beside it. Both are over CI's aims (30 minutes and 150 CPU minutes), which the pending list says.
+`make typ` takes about 26 CPU minutes.
+
+The plots in doc/ were drawn from that run's folders by doc/plots.py, which names the run in each title:
+linearity.png from the static seed of the largest INL, spectrum.png from the sine at tt and wakeup.png from the
+slowest wake-up.
+
+### Drawn array
+
+![unit array](doc/array_layout.png)
+
+The 255 units and 69 dummies sit on one 6.0 by 7.1 um tile, 18 by 18 with a ring of dummies, 129.1 by 131.6 um
+in all. The 15 MSB cells are spread in common centroid about the centre, with the NSB and binary cells in the
+middle. DRC (the PDK's KLayout deck and Magic's rules) finds no violation, netgen matches 648 devices and 23 ports,
+and Magic extracts 4088 fF of wiring. doc/ describes the layout under "Unit array layout".
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -88,15 +110,22 @@ prints.
 make typ                                      # sine bench at typical, prints SFDR
 make corners CORNER=ss VDD=1.62 T=-40         # the same bench at one corner
 make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30     # static sweep for each fixed seed, worst endpoint INL and DNL
+make array CORNER=ss VDD=1.62 T=-40           # draw the array, DRC, LVS and extraction, then static on it
 make check                                    # measurement tests and `signoff run`, then signoff/pending
+make crossings                                # closing runs at the crossings of the ranges, outside CI
+make pdphase                                  # power-down at eight phases of the clock, outside CI
 ```
 
-`make typ` and `make check` set up what they need on a fresh machine (the Python packages of requirements.txt and
-the decoder compiled for Icarus).
+`make typ` and `make check` set up what they need on a fresh machine (the Python packages of requirements.txt,
+KLayout's Python module among them, the decoder compiled for Icarus and the array's GDS under build/array). Every
+bench simulates the extracted array, so `signoff` extracts it first. `make array` prints DNL and INL of
+ARRAY_SEEDS seeds (2 unless set) at the corner given.
 
 The project needs these tools on the machine: ngspice 45 or later (with d_cosim), Icarus Verilog, Python 3 with
-pip, and `signoff`, the sign-off command. `make check` runs `signoff run` on every configuration in signoff/. Only
-a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+pip, Magic and netgen (which the sign-off command runs for DRC, LVS and extraction), and `signoff`, the sign-off
+command. `make check` runs `signoff run` on every configuration in signoff/ and prints each one's wall and CPU
+time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 ## Layout of the repository
 
@@ -106,6 +135,7 @@ a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything th
 | rtl/ | the decoder in SystemVerilog |
 | benches/ | ngspice decks on one fixture, and the decoder's d_cosim bridge |
 | stadac_measure/ | measurements in Python (linearity, spectrum, settling, fit, phase margin) |
-| tests/ | pytest tests of the measurements, and the code sequences the benches play (tests/cases) |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| tests/ | pytest tests of the measurements, the code sequences the benches play (tests/cases) and the planted faults (tests/faults) |
+| layout/ | stadac_array.py, the klayout.db script that draws the unit array |
+| signoff/ | the sign-off configurations (stadac.toml, array.toml), the specification's limits, the pending list, and the closing runs' corners in extra/ |
 | doc/ | design review, design notes and recorded runs |

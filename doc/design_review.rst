@@ -176,7 +176,9 @@ We found more while this work was done:
        56 dBc. The third harmonic is the largest spur, and the settled samples alone give 64.6 dBc at tt and 64.9 dBc
        at ss_hot, so it comes from the transitions.
      - serious
-     - Open. No row binds the sine outside tt, and the cause is not found yet (see the record of the closing runs).
+     - Open. No row binds the sine outside tt. In a diagnostic run with VBP and VCASC held by 10 nF, SFDR at ss_hot
+       rose to 57.4 dBc and the settled error fell fivefold, so the bias lines' kick at each transition is part of
+       the cause (see the record of the closing runs).
      - ``sine`` at tt in CI; the sines of the closing runs.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a

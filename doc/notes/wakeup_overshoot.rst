@@ -67,3 +67,8 @@ In power-down the boost's mirror is off with the bias, the replica's resistor ca
 switch is cut. A hand operating point of the reference loop and the array with PD high at ff_hot drew 138 nA from
 AVDD, against 128 nA for the first circuit. ``signoff sim signoff/stadac.toml standby --corner ff_hot`` gave 12.35 uA
 for the whole macro (99 CPU seconds), nearly all of it from DVDD as before.
+
+On the final circuit, in the fresh-clone ``.ci/run`` of commit 44df053 (extracted array, schematic otherwise), the
+wakeup bench gave 1.18 us and 3.3 % at tt, 1.10 us and 6.8 % at ss_cold, 1.86 us and 3.6 % at ss_cold_rhigh, and
+0.84 us and 0.0 % at ff_hot, with a VBP slew of 2.0 to 5.6 V/us. Startup gave 0.36 to 0.82 us. At the crossings
+of the closing runs the overshoot stays at 6.3 % or less and wake-up within 1.71 us.

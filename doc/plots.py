@@ -1,8 +1,8 @@
 """Datasheet plots from the run folders of a `signoff run` or `signoff sim`.
 
 Run as `python3 doc/plots.py SPEC_FOLDER`, where SPEC_FOLDER is build/signoff/stadac/spec or the spec folder under a
-`signoff sim --out`. Writes doc/linearity.png, doc/spectrum.png and doc/wakeup.png from the runs that it finds (the static run of the
-largest INL, the first sine run and the slowest wake-up), and names each run in its plot's title.
+`signoff sim --out`. Writes doc/linearity.png, doc/spectrum.png and doc/wakeup.png from the runs that it finds (the
+static run of the largest INL, the first sine run and the slowest wake-up), and names each run in its plot's title.
 """
 
 import sys
@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 
 from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
 from stadac_measure.post import LOAD_OHMS, sine_power, static_levels  # noqa: E402
+from stadac_measure.worst import read_figures  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 SIZE = (6.4, 3.6)
@@ -73,18 +74,9 @@ def main(arguments):
         runs = sorted(run for run in (spec / bench).glob("*") if (run / "out.txt").is_file())
         if not runs:
             raise SystemExit(f"no {bench} run with an out.txt under {spec}")
-        run = max(runs, key=lambda run: printed(run, worst)) if worst else runs[0]
+        run = max(runs, key=lambda run: read_figures(run / "post.log", (worst,))[worst]) if worst else runs[0]
         draw(run)
         print(f"{bench}: plotted {run}")
-
-
-def printed(run, name):
-    """A figure that the post script printed as NAME = VALUE in the run's post.log."""
-    for line in (run / "post.log").read_text().splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise SystemExit(f"{run} printed no {name}")
 
 
 if __name__ == "__main__":

@@ -13,19 +13,19 @@ FIGURES = ("dnl_lsb", "inl_lsb", "full_scale_ma")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read_figures(log):
-    """The `name = number` lines of one post-processing log."""
+def read_figures(log, names=FIGURES):
+    """The `name = number` lines of one post-processing log, for the names asked."""
     if not log.is_file():
         raise MeasureError(f"{log}: missing")
     figures = {}
     for line in log.read_text().splitlines():
         match = LINE.match(line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise MeasureError(f"{log}: {line.strip()!r} is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise MeasureError(f"{log}: no {', '.join(missing)}")
     return figures

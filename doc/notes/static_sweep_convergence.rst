@@ -97,11 +97,11 @@ Then
 A driver with a conducting path on every node cut its iterations by half (see "Drivers took most of a static
 code's iterations"), but it cost 1.3 dB of SFDR and was withdrawn, so the drivers are the landed ones.
 
-What brought the sweep inside its aim is the solver. With the continuation each code is a few Newton iterations
+What cut the sweep further is the solver. With the continuation each code is a few Newton iterations
 on a matrix of fixed pattern, and there KLU is faster than the default sparse solver, the reverse of the
 from-scratch sweep. Seed 1 at ss_cold (the deck of ``signoff sim signoff/stadac.toml static --corner ss_cold
---samples 2 -j 1`` on the final circuit, rerun by hand in its folder with and without ``klu``, schematic, seven
-other simulations beside it) took 18612 iterations and 43.6 CPU seconds with KLU, and 20181 iterations and
+--samples 2 -j 1`` on the final circuit, rerun by hand in its folder with and without ``klu``, schematic blocks and
+the extracted array, seven other simulations beside it) took 18612 iterations and 43.6 CPU seconds with KLU, and 20181 iterations and
 79.8 s without it. The 256 levels of the two runs differed by 29 nV at most, 1.2e-5 LSB. The static deck now
 solves with KLU.
 

@@ -86,7 +86,7 @@ Outside CI, once (recorded in doc/ under "Closing runs over corners", on the sam
 
 The `.ci/run` took 40.4 minutes on 8 cores and its sign-off runs 174.1 CPU minutes, with up to two other
 simulations beside it. Both are over CI's aims (30 minutes and 150 CPU minutes), which the pending list says.
-`make typ` takes about 26 CPU minutes.
+`make typ` takes about 24 CPU minutes (1427 s in a run of its own, 1555 s in that CI run with eight runs beside it).
 
 The plots in doc/ were drawn from that run's folders by doc/plots.py, which names the run in each title:
 linearity.png from the static seed of the largest INL, spectrum.png from the sine at tt and wakeup.png from the

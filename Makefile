@@ -16,7 +16,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc array crossings pdphase check test stimulus clean
+.PHONY: all setup build typ corners mc model array crossings pdphase check test stimulus clean
 
 all: build
 
@@ -54,6 +54,13 @@ mc: build
 	signoff sim signoff/stadac.toml static --corner $(call corner_name,$(CORNER)) $(AT) --samples $(SEEDS) -j $(JOBS) \
 		--out build/mc | tee build/mc.log
 	$(PYTHON) -m stadac_measure.worst build/mc $(SEEDS)
+
+# Model against the transistors for each fixed seed, worst INL difference and SFDR
+model: build
+	@test -n "$(call corner_name,$(CORNER))" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
+	signoff sim signoff/stadac.toml model --corner $(call corner_name,$(CORNER)) $(AT) --samples $(SEEDS) -j $(JOBS) \
+		--out build/model | tee build/model.log
+	$(PYTHON) -m stadac_measure.worst build/model $(SEEDS) model
 
 # DRAWN ARRAY
 build/array/stadac_array.gds: layout/stadac_array.py build/.setup

@@ -16,7 +16,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc array crossings pdphase check test stimulus clean
+.PHONY: all setup build typ corners mc array crossings pdphase check test stimulus datasheet clean
 
 all: build
 
@@ -80,6 +80,14 @@ crossings: build
 pdphase: build
 	signoff sim $(CLOSING) pdphase --corner tt,ss_cold --at pd_phase=$(PHASES) -j $(JOBS) \
 		--out build/pdphase | tee build/pdphase.log
+
+# DATASHEET
+# From the last `make check`: its sign-off runs leave their folders and figures under build/signoff
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet: build/.setup
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUNS)/stadac/spec
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUNS)
 
 # CHECKS
 test: build/.setup

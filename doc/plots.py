@@ -1,8 +1,8 @@
 """Datasheet plots from the run folders of a `signoff run` or `signoff sim`.
 
 Run as `python3 doc/plots.py SPEC_FOLDER`, where SPEC_FOLDER is build/signoff/stadac/spec or the spec folder under a
-`signoff sim --out`. Writes doc/linearity.png, doc/spectrum.png and doc/wakeup.png from the runs that it finds (the
-static run of the largest INL, the first sine run and the slowest wake-up), and names each run in its plot's title.
+`signoff sim --out`. Writes doc/linearity.png (every static seed at ss_cold), doc/spectrum.png (the first sine run),
+doc/wakeup.png (the slowest wake-up) and doc/loop.png (the least phase margin), and names each run in its title.
 """
 
 import sys
@@ -23,17 +23,38 @@ OUT = Path(__file__).resolve().parent
 SIZE = (6.4, 3.6)
 
 
-def linearity(run):
-    inl, dnl = inl_dnl(static_levels(run)[1])
+def linearity(runs, worst):
     figure, axes = plot.subplots(2, 1, figsize=SIZE, sharex=True)
-    axes[0].plot(np.arange(256), inl, lw=0.8)
+    for run in runs:
+        inl, dnl = inl_dnl(static_levels(run)[1])
+        style = {"lw": 0.9, "color": "C3", "zorder": 3} if run == worst else {"lw": 0.4, "color": "0.6"}
+        axes[0].plot(np.arange(256), inl, **style)
+        axes[1].plot(np.arange(1, 256), dnl, **style)
     axes[0].set_ylabel("INL (LSB)")
-    axes[1].plot(np.arange(1, 256), dnl, lw=0.8)
     axes[1].set_ylabel("DNL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"Static linearity, schematic blocks and extracted array, {run.parent.name}/{run.name}", fontsize=9)
+    axes[0].set_title(f"{len(runs)} seeds at ss_cold, schematic blocks and extracted array, "
+                      f"red: largest INL ({worst.name.replace('_', ' ')})", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "linearity.png", dpi=100)
+
+
+def loop(run):
+    waves = read_wrdata(run / "out.txt", ["real", "imag"])
+    frequency, real = waves["real"]
+    gain = real + 1j * waves["imag"][1]
+    figure, axes = plot.subplots(2, 1, figsize=SIZE, sharex=True)
+    axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), lw=0.8)
+    axes[0].axhline(0, color="0.6", lw=0.5)
+    axes[0].set_ylabel("gain (dB)")
+    axes[1].semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), lw=0.8)
+    axes[1].axhline(-180, color="0.6", lw=0.5)
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[0].set_title(f"Reference loop gain, broken at FB, schematic blocks and extracted array, "
+                      f"{run.parent.name}/{run.name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "loop.png", dpi=100)
 
 
 def spectrum(run):
@@ -65,16 +86,26 @@ def wakeup(run):
     figure.savefig(OUT / "wakeup.png", dpi=100)
 
 
+def runs_of(spec, bench, pattern="*"):
+    runs = sorted(run for run in (spec / bench).glob(pattern) if (run / "out.txt").is_file())
+    if not runs:
+        raise SystemExit(f"no {bench} run with an out.txt under {spec}")
+    return runs
+
+
 def main(arguments):
     if len(arguments) != 1 or not Path(arguments[0]).is_dir():
         raise SystemExit("usage: python3 doc/plots.py SPEC_FOLDER")
     spec = Path(arguments[0])
-    plots = {"static": (linearity, "inl_lsb"), "sine": (spectrum, None), "wakeup": (wakeup, "t_wake_us")}
-    for bench, (draw, worst) in plots.items():
-        runs = sorted(run for run in (spec / bench).glob("*") if (run / "out.txt").is_file())
-        if not runs:
-            raise SystemExit(f"no {bench} run with an out.txt under {spec}")
-        run = max(runs, key=lambda run: read_figures(run / "post.log", (worst,))[worst]) if worst else runs[0]
+    seeds = runs_of(spec, "static", "ss_cold_sample_*")
+    worst = max(seeds, key=lambda run: read_figures(run / "post.log", ("inl_lsb",))["inl_lsb"])
+    linearity(seeds, worst)
+    print(f"static: plotted {len(seeds)} seeds at ss_cold")
+    # The run nearest its limit: the slowest wake-up, the least phase margin
+    plots = {"sine": (spectrum, None, 1), "wakeup": (wakeup, "t_wake_us", 1), "loop": (loop, "pm_deg", -1)}
+    for bench, (draw, worst, sign) in plots.items():
+        runs = runs_of(spec, bench)
+        run = max(runs, key=lambda run: sign * read_figures(run / "post.log", (worst,))[worst]) if worst else runs[0]
         draw(run)
         print(f"{bench}: plotted {run}")
 

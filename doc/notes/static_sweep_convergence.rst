@@ -126,3 +126,32 @@ time is on the pending list.
 At ff_hot three seeds (4, 19 and 25) had one or two codes where gmin and source stepping both failed and ngspice
 fell back to its transient operating point, which the sign-off tool notes. Seed 4 rerun by hand with the default
 solver in place of KLU converged without it, and its 256 levels agreed with the KLU run within 0.19 uV, 1e-4 LSB.
+
+A defined level for the leakage-held nodes
+------------------------------------------
+
+The codes that fell back were those where a driver node held only by leakage had to cross from one rail to the
+other. At the cold corners that leakage is far below the simulator's default gmin of 1 pS, so those nodes were
+all but floating and Newton from the last code walked them slowly or not at all. The static deck now sets
+``gmin=1e-10``, 100 pS across each junction. It leaves 20 nA at most on an output at 0.2 V across its switch
+drains, which is about 1e-3 LSB, nearly the same at every code.
+
+Hand runs of the decks of the fresh-clone ``.ci/run`` of commit 44df053 (schematic blocks, extracted array), each
+seed's hardest in its corner, with the sign-off ``.spiceinit``, two to four runs side by side, CPU time from
+``/usr/bin/time``:
+
+=================== ============================ ============================ ====================================
+run                 default gmin                 ``gmin=1e-10``               largest change of INL, DNL
+=================== ============================ ============================ ====================================
+ss_cold_rhigh, 22   65561 iterations, 109 s      6800 iterations, 13.3 s      1.1e-4, 1.1e-4 LSB
+ss_cold, 12         38588 iterations (CI run)    5908 iterations, 18.0 s      8.3e-5, 7.4e-5 LSB
+tt, 14              15767 iterations (CI run)    5768 iterations, 13.8 s      1.1e-4, 6.1e-5 LSB
+ff_hot, 4           30170 iterations (CI run)    10360 iterations, 20.2 s     3.0e-3, 2.9e-3 LSB at code 81
+=================== ============================ ============================ ====================================
+
+At ff_hot seed 4 every code but one agreed within 1e-3 LSB. The odd one, code 81, was among those that the CI run
+had solved only by ngspice's transient operating point, and with ``gmin=1e-10`` no code needs it. A run with
+``gmin=1e-11`` agreed with ``gmin=1e-10`` within 3.3e-4 LSB there, but it still needed the transient operating point
+at two codes and took 46 s, so the deck takes 1e-10. The same setting through ``signoff sim signoff/stadac.toml
+static --corner ss_cold_rhigh --samples 2 -j 2`` took 38.5 CPU seconds for both seeds, where the CI run had taken 75 s
+a seed on average at that corner, and gave DNL and INL within 1.1e-4 LSB of the CI run's for both seeds.

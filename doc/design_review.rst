@@ -118,9 +118,12 @@ column names the bench or run that covers the finding now, or the later work tha
        code from the last solution and restarts only where that fails, and with the continuation the deck solves
        with KLU. The reference loop itself still needs gmin stepping from scratch, and so do the codes whose
        continuation fails (see the note on the static sweep's convergence). A driver with a conducting path on
-       every node cut those restarts but cost 1.3 dB of SFDR, and was withdrawn.
+       every node cut those restarts but cost 1.3 dB of SFDR, and was withdrawn. A gmin of 100 pS in the static deck
+       gives the leakage-held driver nodes a DC level, so the continuation no longer restarts at the cold corners:
+       the hardest seed fell from 109 to 13 CPU seconds with INL and DNL within 1.1e-4 LSB.
      - ``static`` at every corner, with its CPU time printed by ``.ci/run``; the exact per-code sweep gave the same
-       DNL and INL on one seed at tt and one at ss_cold.
+       DNL and INL on one seed at tt and one at ss_cold, and the default gmin the same within 1.1e-4 LSB on the
+       hardest seed of each corner but one code at ff_hot.
    * - R15
      - The locked DNL and INL rows ran their seeds at tt only, where the specification binds them at every corner.
      - serious

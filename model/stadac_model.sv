@@ -29,7 +29,6 @@ module stadac_model #(
     real t_wake_delay;        // s, PD falling to the start of the reference loop's rise
     real tau_wake;            // s, time constant of that rise
 
-    initial read_parameters();
 
     // Every key once, in any order; an unknown, repeated or missing key stops the run
     localparam int KEYS = 53;
@@ -128,6 +127,15 @@ module stadac_model #(
     real target_p = 0, target_n = 0;
     real charge_p = 0, charge_n = 0;
     logic [19:0] previous = '0;
+
+    // Code 0 steers every cell to IOUTN, and no switching event announces it
+    initial begin
+        read_parameters();
+        target_p = settled('0);
+        target_n = settled('1);
+        start_p = target_p;
+        start_n = target_n;
+    end
 
     function automatic real follow(input real start, input real target, input real charge, input real now);
         return target + (start - target + charge / tau_settle) * $exp(-(now - switched_at) / tau_settle);

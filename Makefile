@@ -16,7 +16,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc array crossings pdphase check test stimulus clean
+.PHONY: all setup build typ corners mc array crossings pdphase logic check test stimulus clean
 
 all: build
 
@@ -80,6 +80,13 @@ crossings: build
 pdphase: build
 	signoff sim $(CLOSING) pdphase --corner tt,ss_cold --at pd_phase=$(PHASES) -j $(JOBS) \
 		--out build/pdphase | tee build/pdphase.log
+
+# LOGIC
+# The benches compile rtl/ afresh in their own folder rather than reuse build/stadac_decoder.vvp, so a patched copy
+# tests its own decoder
+logic:
+	SIGNOFF_DIR=build/logic benches/logic/run.sh
+	$(MAKE) flow
 
 # CHECKS
 test: build/.setup

@@ -53,7 +53,7 @@ signoff judges both ``failures`` lines under the logic_bench row, so a wrong cod
 mismatch. Mismatches are reported on lines that begin with "Mismatch" or "Unknown or wrong", because signoff voids
 a command's run on any line that begins with "Error:".
 
-The run below was ``signoff sim signoff/stadac.toml logic -j 1`` at commit a1d1e25:
+The run below was ``signoff sim signoff/stadac.toml logic -j 1`` at commit 349a21d:
 
 | bench | figure | value |
 |---|---|---|
@@ -80,4 +80,4 @@ CPU time
 --------
 
 The functional bench takes 1.06 s of CPU in vvp and the reset test 0.03 s. The whole ``signoff sim`` of the bench
-took 1.8 s wall and 2.4 s user, compilation included.
+took 1.9 s wall and 2.4 s user at that commit, compilation included.

@@ -16,7 +16,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc array crossings pdphase check test stimulus datasheet clean
+.PHONY: all setup build typ corners mc array crossings pdphase logic check test stimulus datasheet clean
 
 all: build
 
@@ -88,6 +88,13 @@ SIGNOFF_RUNS ?= build/signoff
 datasheet: build/.setup
 	$(PYTHON) doc/plots.py $(SIGNOFF_RUNS)/stadac/spec
 	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUNS)
+
+# LOGIC
+# The benches compile rtl/ afresh in their own folder rather than reuse build/stadac_decoder.vvp, so a patched copy
+# tests its own decoder
+logic:
+	SIGNOFF_DIR=build/logic benches/logic/run.sh
+	$(MAKE) flow
 
 # CHECKS
 test: build/.setup

@@ -53,23 +53,19 @@ signoff judges both ``failures`` lines under the logic_bench row, so a wrong cod
 mismatch. Mismatches are reported on lines that begin with "Mismatch" or "Unknown or wrong", because signoff voids
 a command's run on any line that begins with "Error:".
 
-The run below was ``signoff sim signoff/stadac.toml logic -j 1`` at commit 349a21d:
+The run below was ``signoff sim signoff/stadac.toml logic -j 1`` with the model's code 0 mended (the note "Model
+output before the first switching"):
 
 | bench | figure | value |
 |---|---|---|
-| stadac_logic_tb | failures | 1 of 16119 checks |
+| stadac_logic_tb | failures | 0 of 16119 checks |
 | stadac_reset_tb | reset_unknowns | 0 |
 | stadac_reset_tb | failures | 0 of 402 checks |
 
-The one mismatch is IOUTN at the first code 0, 73 ns after the checks begin: the model gives 0 A where 1 mA is due.
-The note "Model output before the first switching" gives its cause. With a copy of the model that sets the IOUTN
-target at time zero (in /tmp, not committed) the same bench gave 0 failures, so logic_bench stays pending on the
-model.
+Before that change the functional bench missed one check, IOUTN at the first code 0, where the model gave 0 A.
 
-The same command on a copy of the project with tests/faults/decoder_off_by_one.patch applied gave 15156 failures in
-the functional bench and 127 in the reset test, with no unknown. The fault's own signoff check was run once
-(``signoff run --only faults`` on a copy of the configuration with this fault alone). It reported that logic_bench
-fails without the fault too, so the fault stays pending until the model is mended.
+The same script on a copy of the project with tests/faults/decoder_off_by_one.patch applied gave 15156 failures in
+the functional bench and 127 in the reset test, with no unknown.
 
 We also ran the script on copies of the decoder with other slips, none committed: a synchroniser without its
 asynchronous reset (3 wrong codes), a synchroniser of one flop (3), a register without its reset (10), the NSB

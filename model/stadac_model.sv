@@ -127,11 +127,7 @@ module stadac_model #(
     real charge_p = 0, charge_n = 0;
     logic [19:0] previous = '0;
 
-    function automatic real follow(input real start, input real target, input real charge, input real now);
-        return target + (start - target + charge / tau_settle) * $exp(-(now - switched_at) / tau_settle);
-    endfunction
-
-    // The outputs start settled at code 0, which the cells hold until the first switching
+    // Code 0 steers every cell to IOUTN, and no switching event announces it
     initial begin
         read_parameters();
         target_p = settled('0);
@@ -139,6 +135,10 @@ module stadac_model #(
         start_p = target_p;
         start_n = target_n;
     end
+
+    function automatic real follow(input real start, input real target, input real charge, input real now);
+        return target + (start - target + charge / tau_settle) * $exp(-(now - switched_at) / tau_settle);
+    endfunction
 
     always @(steered) begin
         real now;

@@ -113,7 +113,8 @@ ainvert sweep_marker sweep_marker_inverted sweep_inverter
 
 * A DNL of 0.01 LSB needs the output to 1e-4. KLU halves the time of a sweep that continues from code to code,
 * with the same levels within 2 nV.
-.option reltol=1e-4 klu
+* gmin of 100 pS gives the drivers' leakage-held nodes a DC level, as in the static bench
+.option reltol=1e-4 klu gmin=1e-10
 
 .control
 set num_threads=1

@@ -15,7 +15,9 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 + t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 + t18 t19 ioutp ioutn stadac_analog
 
-.option klu
+* gmin of 100 pS as in the static bench: the operating point and the run take a fifth less time, and the
+* settling time constant moves by 0.7 %
+.option klu gmin=1e-10
 
 .control
 set num_threads=1

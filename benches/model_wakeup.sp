@@ -24,7 +24,7 @@ xdut avdd dvdd vss pd vref q q q q q q q
 .control
 set num_threads=1
 save v(ioutp) v(ioutn) v(pd)
-tran 5n 3.2u
+tran 10n 3.2u
 wrdata wakeup.txt v(ioutp) v(ioutn) v(pd)
 rusage totiter totaltime
 .endc

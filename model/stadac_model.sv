@@ -29,7 +29,6 @@ module stadac_model #(
     real t_wake_delay;        // s, PD falling to the start of the reference loop's rise
     real tau_wake;            // s, time constant of that rise
 
-
     // Every key once, in any order; an unknown, repeated or missing key stops the run
     localparam int KEYS = 53;
 

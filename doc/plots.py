@@ -1,7 +1,8 @@
 """Datasheet plots from the run folders of a `signoff run` or `signoff sim`.
 
 Run as `python3 doc/plots.py SPEC_FOLDER`, where SPEC_FOLDER is build/signoff/stadac/spec or the spec folder under a
-`signoff sim --out`. Writes doc/linearity.png (every static seed at ss_cold), doc/spectrum.png (the first sine run),
+`signoff sim --out`. Writes doc/linearity.png (every static seed at ss_cold), doc/spectrum.png (the first sine run beside the
+model's sine of the seed with the least SFDR at ss_cold),
 doc/wakeup.png (the slowest wake-up) and doc/loop.png (the least phase margin), and names each run in its title.
 """
 
@@ -17,6 +18,7 @@ import numpy as np  # noqa: E402
 
 from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
 from stadac_measure.post import LOAD_OHMS, sine_power, static_levels  # noqa: E402
+from stadac_measure.spectrum import line_power  # noqa: E402
 from stadac_measure.worst import read_figures  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
@@ -57,17 +59,28 @@ def loop(run):
     figure.savefig(OUT / "loop.png", dpi=100)
 
 
-def spectrum(run):
-    power = sine_power(run)
-    bins = np.arange(1, stimulus.SINE_SAMPLES // 2 + 1)
-    frequency = bins / (stimulus.SINE_SAMPLES * stimulus.PERIOD) / 1e6
-    level = 10 * np.log10(power[bins] / power[stimulus.SINE_CYCLES])
-    figure, axes = plot.subplots(figsize=SIZE)
-    axes.plot(frequency, level, lw=0.8)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dBc")
-    axes.set_ylim(-100, 5)
-    axes.set_title(f"2.305 MHz sine, 512 samples, schematic blocks and extracted array, {run.parent.name}/{run.name}", fontsize=9)
+def model_power(run):
+    record = np.loadtxt(run / "model_out.txt", ndmin=2)
+    time, differential = record[:, 0] * 1e-9, record[:, 1] - record[:, 2]
+    samples = stimulus.MODEL_SINE_SAMPLES
+    return line_power(time, differential, stimulus.record_start(stimulus.model_sine_start()),
+                      samples * stimulus.PERIOD, samples // 2)
+
+
+def spectrum(run, model_run):
+    figure, axes = plot.subplots(2, 1, figsize=(6.4, 5.4))
+    records = [(sine_power(run), stimulus.SINE_SAMPLES, stimulus.SINE_CYCLES,
+                f"transistors, 512 samples, schematic blocks and extracted array, {run.parent.name}/{run.name}"),
+               (model_power(model_run), stimulus.MODEL_SINE_SAMPLES, stimulus.MODEL_SINE_CYCLES,
+                f"model, 4096 samples, from {model_run.parent.name}/{model_run.name}")]
+    for axis, (power, samples, cycles, title) in zip(axes, records):
+        bins = np.arange(1, samples // 2 + 1)
+        frequency = bins / (samples * stimulus.PERIOD) / 1e6
+        axis.plot(frequency, 10 * np.log10(np.maximum(power[bins], 1e-30) / power[cycles]), lw=0.6)
+        axis.set_ylabel("dBc")
+        axis.set_ylim(-120, 5)
+        axis.set_title(f"{cycles / (samples * stimulus.PERIOD) / 1e6:.3f} MHz sine, {title}", fontsize=8)
+    axes[1].set_xlabel("frequency (MHz)")
     figure.tight_layout()
     figure.savefig(OUT / "spectrum.png", dpi=100)
 
@@ -102,7 +115,13 @@ def main(arguments):
     linearity(seeds, worst)
     print(f"static: plotted {len(seeds)} seeds at ss_cold")
     # The run nearest its limit: the slowest wake-up, the least phase margin
-    plots = {"sine": (spectrum, None, 1), "wakeup": (wakeup, "t_wake_us", 1), "loop": (loop, "pm_deg", -1)}
+    models = sorted(run for run in (spec / "model").glob("ss_cold*sample_*") if (run / "model_out.txt").is_file())
+    if not models:
+        raise SystemExit(f"no model run at ss_cold with a model_out.txt under {spec}")
+    model_run = min(models, key=lambda run: read_figures(run / "command.log", ("sfdr_dbc",))["sfdr_dbc"])
+    spectrum(runs_of(spec, "sine")[0], model_run)
+    print(f"sine: plotted {runs_of(spec, 'sine')[0]} and {model_run}")
+    plots = {"wakeup": (wakeup, "t_wake_us", 1), "loop": (loop, "pm_deg", -1)}
     for bench, (draw, worst, sign) in plots.items():
         runs = runs_of(spec, bench)
         run = max(runs, key=lambda run: sign * read_figures(run / "post.log", (worst,))[worst]) if worst else runs[0]

@@ -56,8 +56,10 @@ column names the bench or run that covers the finding now, or the later work tha
      - The fault meant to move a model figure (crossed switch gates of one NSB cell) leaves model_inl passing when the
        model's cell currents come from the same faulty netlist.
      - serious
-     - The model reads each cell's current independent of its steering (the sum of its switch pair's currents).
-     - Later work: the model bench and its planted fault (crossed gates of one NSB cell), listed as pending.
+     - The model reads each cell's current independent of its steering (the sum of its switch pair's currents) from
+       the same run and seed as the transistor sweep it is judged against.
+     - The ``model`` bench at ss_cold, 30 seeds, and the ``crossed_gates`` fault entry, which must fail model_inl. On
+       two seeds by hand the fault gave 8.15 and 8.18 LSB against 0.0012 LSB without it.
    * - R7
      - res_high_po spans 277 to 370 Ohm/sq with tc1 of +0.51e-3/K, so full scale reaches 1.21 mA at ss, -40 C with the
        resistor low, and the output reaches 0.6 V where 0.5 V was assumed.

@@ -128,11 +128,12 @@ def conditions(spec, corners):
     return text
 
 
-def run_name():
+def run_name(runs):
+    """The commit of the checkout that holds the run folder, which is the one that was run."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=runs, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=runs,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise DatasheetError("cannot read the commit of the run") from None
@@ -196,7 +197,7 @@ def write(runs):
     lines += ["", "## Operating conditions", "", "| quantity | min | typical | max | unit |", "|---|---|---|---|---|"]
     lines += [f"| {' | '.join(entry)} |" for entry in CONDITIONS]
     lines += ["", "## Characteristics", "",
-              f"Every figure below comes from the sign-off runs of {run_name()} (`signoff run` on "
+              f"Every figure below comes from the sign-off runs of {run_name(runs)} (`signoff run` on "
               "signoff/stadac.toml and signoff/array.toml). The worst figure is the one nearest its limit, over every "
               "corner and seed that the row runs, and the typical one is that at tt (the median of its seeds where "
               "the row has seeds). Corners: tt is tt, 1.8 V, 25 C; ss_cold is ss, 1.62 V, -40 C with the resistors "

@@ -64,3 +64,8 @@ def test_limits_read_as_written():
     assert datasheet.limit_text(UPPER) == "1 or less"
     assert datasheet.meets(UPPER, 1.0) and not datasheet.meets(UPPER, 1.01)
     assert datasheet.meets(LOWER, 50) and not datasheet.meets(LOWER, 49.9)
+
+
+def test_run_outside_a_checkout_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_name(tmp_path)

@@ -3,8 +3,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+FLOW_CORES ?= 2
 
 CORNER ?= tt
 VDD ?=
@@ -16,7 +18,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc array crossings pdphase logic check test stimulus datasheet clean
+.PHONY: all setup build typ corners mc array crossings pdphase flow logic check test stimulus datasheet clean
 
 all: build
 
@@ -35,7 +37,20 @@ build/stadac_decoder.vvp: rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cos
 		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v \
 		rtl/stadac_decoder.sv benches/cosim/stadac_decoder_cosim.sv
 
-build: build/.setup build/stadac_decoder.vvp build/array/stadac_array.gds
+# ROUTED DECODER
+# The stock flow at 20 MHz, then its gate netlist on the PDK's transistor cells for the standby and power benches
+FLOW_SOURCES := rtl/stadac_decoder.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/figures.py)
+
+build/flow/stadac_decoder.v: $(FLOW_SOURCES)
+	PDK_ROOT=$(PDK_ROOT) NUM_CORES=$(FLOW_CORES) flow/run.sh build/flow
+
+build/flow/stadac_decoder.sp: build/flow/stadac_decoder.v flow/spice_netlist.py
+	$(PYTHON) -m flow.spice_netlist $< $(CELL_SPICE) $@ --spef build/flow/stadac_decoder.spef \
+		--supply VDD=DVDD --supply VSS=VSS
+
+flow: build/flow/stadac_decoder.sp
+
+build: build/.setup build/stadac_decoder.vvp build/array/stadac_array.gds build/flow/stadac_decoder.sp
 
 # STIMULUS FILES, COMMITTED
 stimulus: build/.setup

@@ -1,7 +1,7 @@
 stadac supply power, full-scale 2.29 MHz sine at 20 MS/s
 
 .include fixture.sp
-.include cosim/decoder.sp
+.include gates/decoder.sp
 .include ../tests/cases/codes_power.sp
 .include ../cells/stadac_analog.sp
 

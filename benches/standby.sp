@@ -1,7 +1,7 @@
 stadac power-down supply current, clock running and codes toggling
 
 .include fixture.sp
-.include cosim/decoder.sp
+.include gates/decoder.sp
 .include ../tests/cases/codes_standby.sp
 .include ../cells/stadac_analog.sp
 

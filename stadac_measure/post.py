@@ -4,6 +4,7 @@ Run as `python3 -m stadac_measure.post BENCH [FOLDER]`; the folder defaults to $
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -210,7 +211,18 @@ def average(time, value, start, stop):
     return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
 
 
+def true_operating_point(folder):
+    """Idle current needs flip-flops that started from a converged operating point. ngspice falls back silently on a
+    transient one, which can leave a latch metastable."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing, so the operating point can't be checked")
+    if re.search(r"(?i)transient op", log.read_text(errors="replace")):
+        raise MeasureError("the operating point converged only by ngspice's transient fallback")
+
+
 def standby(folder):
+    true_operating_point(folder)
     waves = read_wrdata(folder / "out.txt", ["avdd", "dvdd"])
     time = waves["avdd"][0]
     start, stop = 1e-6, 1e-6 + 20 * stimulus.PERIOD
@@ -220,6 +232,7 @@ def standby(folder):
 
 
 def power(folder):
+    true_operating_point(folder)
     waves = read_wrdata(folder / "out.txt", ["avdd", "dvdd", "iavdd", "idvdd"])
     time = waves["avdd"][0]
     drawn = -(waves["avdd"][1] * waves["iavdd"][1] + waves["dvdd"][1] * waves["idvdd"][1])

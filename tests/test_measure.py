@@ -275,12 +275,16 @@ def test_average_of_a_square_wave_over_whole_periods():
     assert post.average(time, value, 0.1e-6, 0.6e-6) == pytest.approx(2e-3, rel=1e-3)
 
 
+RUN_LOG = "Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n"
+
+
 def test_standby_adds_both_supplies_drawn(tmp_path):
     time = np.linspace(0, 2.2e-6, 2201)
     # A supply source that feeds the macro carries a negative current in ngspice
     analog, digital = -0.13e-6 * np.ones_like(time), -0.22e-6 - 0.1e-6 * np.sign(np.sin(2e7 * np.pi * time))
     rows = [f"{t} {a} {t} {d}" for t, a, d in zip(time, analog, digital)]
     (tmp_path / "out.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text(RUN_LOG)
     figures = post.standby(tmp_path)
     assert figures["i_avdd_ua"] == pytest.approx(0.13, abs=1e-3)
     assert figures["i_dvdd_ua"] == pytest.approx(0.22, abs=2e-3)
@@ -290,7 +294,18 @@ def test_standby_adds_both_supplies_drawn(tmp_path):
 def test_standby_refuses_a_short_run(tmp_path):
     time = np.linspace(0, 1.5e-6, 151)
     (tmp_path / "out.txt").write_text("\n".join(f"{t} -1e-7 {t} -1e-7" for t in time) + "\n")
+    (tmp_path / "run.log").write_text(RUN_LOG)
     with pytest.raises(MeasureError):
+        post.standby(tmp_path)
+
+
+@pytest.mark.parametrize("log", [None, RUN_LOG.replace("Initial Transient Solution", "Transient op finished successfully")])
+def test_idle_current_refuses_an_unchecked_or_transient_operating_point(tmp_path, log):
+    time = np.linspace(0, 2.2e-6, 2201)
+    (tmp_path / "out.txt").write_text("\n".join(f"{t} -1e-7 {t} -1e-7" for t in time) + "\n")
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(MeasureError, match="operating point"):
         post.standby(tmp_path)
 
 

@@ -6,8 +6,9 @@ full-scale current is 1 mA. A reference loop forces the 0.5 V reference across a
 sets the gate bias of the array. A power-down pin parks the bias nodes and the switches and gates the clock.
 
 Every block is a transistor circuit, and the unit array is drawn by a short KLayout script, checked by DRC and
-LVS, and simulated from its extracted netlist. The decoder is RTL. Its gate netlist, the real-number model and the
-datasheet are the next work.
+LVS, and simulated from its extracted netlist. The decoder is RTL, placed and routed by the stock OpenROAD flow,
+and the power and standby benches run its routed gate netlist on the PDK's transistor cells. The real-number model
+and the datasheet are the next work.
 
 ## Block diagram
 
@@ -54,13 +55,13 @@ ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of th
 | wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.84 to 1.86 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
 | startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.36 to 0.82 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
 | loop_pm, reference loop phase margin | 50 deg or more | 89.5 to 92.1 deg (worst tt) | all four | schematic, extracted array |
-| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.28 mW, decoder not included | tt | schematic, extracted array |
-| standby, PD high with the clock running | 5 uA or less | 0.39 uA, decoder not included | ff_hot | schematic, extracted array |
+| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.29 mW (`signoff sim`, note "Decoder through the stock OpenROAD flow") | tt | schematic, extracted array, decoder's gate netlist |
+| standby, PD high with the clock running | 5 uA or less | 2.21 uA (`signoff sim`, note "Decoder through the stock OpenROAD flow") | ff_hot | schematic, extracted array, decoder's gate netlist |
 | dnl, worst of 30 seeds | 0.5 LSB or less | 0.128 (tt), 0.131 (ss_cold), 0.150 (ss_cold_rhigh), 0.112 LSB (ff_hot) | all four | schematic, extracted array |
 | inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.181 (tt), 0.185 (ss_cold), 0.214 (ss_cold_rhigh), 0.157 LSB (ff_hot) | all four | schematic, extracted array |
 | weight_error, the array's own row | 0.25 LSB or less (the project's) | 0.117 LSB, worst of 30 seeds | all four | extracted array |
 
-The power and standby rows stay pending until their benches run the decoder's gate netlist. FB sits within 2.03 mV
+The decoder's routed gate netlist draws 1.83 uA of the standby figure and about 5 uW of the power figure. FB sits within 2.03 mV
 of VREF on every seed at every corner, and the full-scale current spans 0.90 to 1.23 mA, which is the resistor's
 spread. The function bench also prints the figures that show the switching scheme at work:
 
@@ -111,19 +112,21 @@ make typ                                      # sine bench at typical, prints SF
 make corners CORNER=ss VDD=1.62 T=-40         # the same bench at one corner
 make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30     # static sweep for each fixed seed, worst endpoint INL and DNL
 make array CORNER=ss VDD=1.62 T=-40           # draw the array, DRC, LVS and extraction, then static on it
+make flow                                     # the decoder through the stock OpenROAD flow, then its SPICE netlist
 make check                                    # measurement tests and `signoff run`, then signoff/pending
 make crossings                                # closing runs at the crossings of the ranges, outside CI
 make pdphase                                  # power-down at eight phases of the clock, outside CI
 ```
 
 `make typ` and `make check` set up what they need on a fresh machine (the Python packages of requirements.txt,
-KLayout's Python module among them, the decoder compiled for Icarus and the array's GDS under build/array). Every
+KLayout's Python module among them, the decoder compiled for Icarus, its routed gate netlist under build/flow and
+the array's GDS under build/array). Every
 bench simulates the extracted array, so `signoff` extracts it first. `make array` prints DNL and INL of
 ARRAY_SEEDS seeds (2 unless set) at the corner given.
 
 The project needs these tools on the machine: ngspice 45 or later (with d_cosim), Icarus Verilog, Python 3 with
-pip, Magic and netgen (which the sign-off command runs for DRC, LVS and extraction), and `signoff`, the sign-off
-command. `make check` runs `signoff run` on every configuration in signoff/ and prints each one's wall and CPU
+pip, Magic and netgen (which the sign-off command runs for DRC, LVS and extraction), OpenROAD-flow-scripts with
+OpenROAD, Yosys and KLayout (FLOW_HOME names its flow folder), and `signoff`, the sign-off command. `make check` runs `signoff run` on every configuration in signoff/ and prints each one's wall and CPU
 time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -133,6 +136,7 @@ pending list.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; stadac_array.sp is generated by cells/gen_array.py |
 | rtl/ | the decoder in SystemVerilog |
+| flow/ | the decoder's configuration, constraints and scripts for the stock OpenROAD flow, and its gate netlist to SPICE |
 | benches/ | ngspice decks on one fixture, and the decoder's d_cosim bridge |
 | stadac_measure/ | measurements in Python (linearity, spectrum, settling, fit, phase margin) |
 | tests/ | pytest tests of the measurements, the code sequences the benches play (tests/cases) and the planted faults (tests/faults) |

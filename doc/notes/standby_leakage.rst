@@ -51,3 +51,8 @@ error of 0.027 to 0.109 LSB over the four corners.
 
 The transistors are now well inside the 2.5 uA that the budget allows them, but the row stays pending until the
 standby bench runs the decoder's gate netlist on the PDK's transistor cells, whose leakage is not in the figure.
+
+With the decoder's routed gate netlist on the PDK's transistor cells in the bench (note "Decoder through the stock
+OpenROAD flow"), ``signoff sim`` of ``standby`` at ff_hot on commit 84e3f4f gave 2.21 uA, of which AVDD drew
+0.14 uA and DVDD 2.07 uA. The decoder draws 1.83 uA of it, nearly all of it charge from the clock and the toggling
+codes, so the row is met.

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh OUT
 set -euo pipefail
 
 if [[ $# -ne 1 || -z $1 ]]; then

@@ -49,9 +49,9 @@ column names the bench or run that covers the finding now, or the later work tha
        the 5 uA limit. The d_cosim logic draws no current, so a bench would pass while the macro fails.
      - serious
      - The register clock passes sky130_fd_sc_hd__dlclkp, enabled by the synchronised release. ``standby`` and
-       ``power`` must run the routed gate netlist on the PDK's transistor cells, so both rows stay pending until the
-       flow exists.
-     - ``standby`` at ff_hot and ``power`` at tt, pending. Later work: the logic flow and its gate netlist.
+       ``power`` run the decoder's routed gate netlist from the stock OpenROAD flow on the PDK's transistor cells.
+     - ``standby`` at ff_hot and ``power`` at tt, with the gate netlist. By hand the decoder drew 1.83 uA of a
+       2.21 uA standby figure (design note "Decoder through the stock OpenROAD flow").
    * - R6
      - The fault meant to move a model figure (crossed switch gates of one NSB cell) leaves model_inl passing when the
        model's cell currents come from the same faulty netlist.

@@ -1,10 +1,15 @@
-stadac model bench, static sweep of the 256 codes with each cell's current
+stadac model bench, static sweep of the 256 codes with each cell's current, then wake-up and switching
 
 .include fixture.sp
+.include ../tests/cases/codes_switching.sp
 .include ../cells/stadac_core.sp
 
-* POWER-DOWN LOW
-vpd pd_source 0 0
+* POWER-DOWN
+* Low in the sweep. The transient starts in power-down, releases it at 1.2 us for the wake-up, then plays the
+* switching codes on the driver inputs through the sources of codes_switching.sp, which are zero in the sweep.
+* Under hsa an operating point takes a source's DC value, not its value at time zero, so the control block sets
+* the DC value of vpd to DVDD before the transient.
+vpd pd_source 0 dc 0 pwl(0 {dvdd} 1.2u {dvdd} 1.2002u 0)
 rpd pd_source pd 1k
 
 * DRIVER INPUTS FROM THE CODE
@@ -16,84 +21,84 @@ vcode code 0 0
 .func bit0(c) {floor(c+0.5) - 2*floor((c+0.5)/2)}
 bq0 q0_source 0 v=dvdd*u(msb(v(code)) - 0.5)
 bqb0 qb0_source 0 v=dvdd*(1 - u(msb(v(code)) - 0.5))
-rq0 q0_source q0 1k
-rqb0 qb0_source qb0 1k
+rq0 q0_step q0 1k
+rqb0 qb0_step qb0 1k
 bq1 q1_source 0 v=dvdd*u(msb(v(code)) - 1.5)
 bqb1 qb1_source 0 v=dvdd*(1 - u(msb(v(code)) - 1.5))
-rq1 q1_source q1 1k
-rqb1 qb1_source qb1 1k
+rq1 q1_step q1 1k
+rqb1 qb1_step qb1 1k
 bq2 q2_source 0 v=dvdd*u(msb(v(code)) - 2.5)
 bqb2 qb2_source 0 v=dvdd*(1 - u(msb(v(code)) - 2.5))
-rq2 q2_source q2 1k
-rqb2 qb2_source qb2 1k
+rq2 q2_step q2 1k
+rqb2 qb2_step qb2 1k
 bq3 q3_source 0 v=dvdd*u(msb(v(code)) - 3.5)
 bqb3 qb3_source 0 v=dvdd*(1 - u(msb(v(code)) - 3.5))
-rq3 q3_source q3 1k
-rqb3 qb3_source qb3 1k
+rq3 q3_step q3 1k
+rqb3 qb3_step qb3 1k
 bq4 q4_source 0 v=dvdd*u(msb(v(code)) - 4.5)
 bqb4 qb4_source 0 v=dvdd*(1 - u(msb(v(code)) - 4.5))
-rq4 q4_source q4 1k
-rqb4 qb4_source qb4 1k
+rq4 q4_step q4 1k
+rqb4 qb4_step qb4 1k
 bq5 q5_source 0 v=dvdd*u(msb(v(code)) - 5.5)
 bqb5 qb5_source 0 v=dvdd*(1 - u(msb(v(code)) - 5.5))
-rq5 q5_source q5 1k
-rqb5 qb5_source qb5 1k
+rq5 q5_step q5 1k
+rqb5 qb5_step qb5 1k
 bq6 q6_source 0 v=dvdd*u(msb(v(code)) - 6.5)
 bqb6 qb6_source 0 v=dvdd*(1 - u(msb(v(code)) - 6.5))
-rq6 q6_source q6 1k
-rqb6 qb6_source qb6 1k
+rq6 q6_step q6 1k
+rqb6 qb6_step qb6 1k
 bq7 q7_source 0 v=dvdd*u(msb(v(code)) - 7.5)
 bqb7 qb7_source 0 v=dvdd*(1 - u(msb(v(code)) - 7.5))
-rq7 q7_source q7 1k
-rqb7 qb7_source qb7 1k
+rq7 q7_step q7 1k
+rqb7 qb7_step qb7 1k
 bq8 q8_source 0 v=dvdd*u(msb(v(code)) - 8.5)
 bqb8 qb8_source 0 v=dvdd*(1 - u(msb(v(code)) - 8.5))
-rq8 q8_source q8 1k
-rqb8 qb8_source qb8 1k
+rq8 q8_step q8 1k
+rqb8 qb8_step qb8 1k
 bq9 q9_source 0 v=dvdd*u(msb(v(code)) - 9.5)
 bqb9 qb9_source 0 v=dvdd*(1 - u(msb(v(code)) - 9.5))
-rq9 q9_source q9 1k
-rqb9 qb9_source qb9 1k
+rq9 q9_step q9 1k
+rqb9 qb9_step qb9 1k
 bq10 q10_source 0 v=dvdd*u(msb(v(code)) - 10.5)
 bqb10 qb10_source 0 v=dvdd*(1 - u(msb(v(code)) - 10.5))
-rq10 q10_source q10 1k
-rqb10 qb10_source qb10 1k
+rq10 q10_step q10 1k
+rqb10 qb10_step qb10 1k
 bq11 q11_source 0 v=dvdd*u(msb(v(code)) - 11.5)
 bqb11 qb11_source 0 v=dvdd*(1 - u(msb(v(code)) - 11.5))
-rq11 q11_source q11 1k
-rqb11 qb11_source qb11 1k
+rq11 q11_step q11 1k
+rqb11 qb11_step qb11 1k
 bq12 q12_source 0 v=dvdd*u(msb(v(code)) - 12.5)
 bqb12 qb12_source 0 v=dvdd*(1 - u(msb(v(code)) - 12.5))
-rq12 q12_source q12 1k
-rqb12 qb12_source qb12 1k
+rq12 q12_step q12 1k
+rqb12 qb12_step qb12 1k
 bq13 q13_source 0 v=dvdd*u(msb(v(code)) - 13.5)
 bqb13 qb13_source 0 v=dvdd*(1 - u(msb(v(code)) - 13.5))
-rq13 q13_source q13 1k
-rqb13 qb13_source qb13 1k
+rq13 q13_step q13 1k
+rqb13 qb13_step qb13 1k
 bq14 q14_source 0 v=dvdd*u(msb(v(code)) - 14.5)
 bqb14 qb14_source 0 v=dvdd*(1 - u(msb(v(code)) - 14.5))
-rq14 q14_source q14 1k
-rqb14 qb14_source qb14 1k
+rq14 q14_step q14 1k
+rqb14 qb14_step qb14 1k
 bq15 q15_source 0 v=dvdd*u(nsb(v(code)) - 0.5)
 bqb15 qb15_source 0 v=dvdd*(1 - u(nsb(v(code)) - 0.5))
-rq15 q15_source q15 1k
-rqb15 qb15_source qb15 1k
+rq15 q15_step q15 1k
+rqb15 qb15_step qb15 1k
 bq16 q16_source 0 v=dvdd*u(nsb(v(code)) - 1.5)
 bqb16 qb16_source 0 v=dvdd*(1 - u(nsb(v(code)) - 1.5))
-rq16 q16_source q16 1k
-rqb16 qb16_source qb16 1k
+rq16 q16_step q16 1k
+rqb16 qb16_step qb16 1k
 bq17 q17_source 0 v=dvdd*u(nsb(v(code)) - 2.5)
 bqb17 qb17_source 0 v=dvdd*(1 - u(nsb(v(code)) - 2.5))
-rq17 q17_source q17 1k
-rqb17 qb17_source qb17 1k
+rq17 q17_step q17 1k
+rqb17 qb17_step qb17 1k
 bq18 q18_source 0 v=dvdd*bit1(v(code))
 bqb18 qb18_source 0 v=dvdd*(1 - bit1(v(code)))
-rq18 q18_source q18 1k
-rqb18 qb18_source qb18 1k
+rq18 q18_step q18 1k
+rqb18 qb18_step qb18 1k
 bq19 q19_source 0 v=dvdd*bit0(v(code))
 bqb19 qb19_source 0 v=dvdd*(1 - bit0(v(code)))
-rq19 q19_source q19 1k
-rqb19 qb19_source qb19 1k
+rq19 q19_step q19 1k
+rqb19 qb19_step qb19 1k
 
 * MACRO CORE
 xdut avdd dvdd vss pd vref q0 q1 q2 q3 q4 q5 q6
@@ -119,7 +124,7 @@ ainvert sweep_marker sweep_marker_inverted sweep_inverter
 .control
 set num_threads=1
 * Each cell's current is the sum of its switch pair's drain currents, so it is read whichever way the cell steers
-save v(ioutp) v(ioutn) v(xdut.fb) v(vref)
+save v(ioutp) v(ioutn) v(xdut.fb) v(vref) v(pd) v(dvdd)
 save @m.xdut.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw0.xn.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw1.xn.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw2.xn.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -144,6 +149,14 @@ dc vcode 0 255 1
 wrdata out.txt v(ioutp) v(ioutn)
 wrdata fb.txt v(xdut.fb) v(vref)
 wrdata cells.txt @m.xdut.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw0.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw1.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw2.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw3.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw3.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw4.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw4.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw5.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw5.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw6.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw6.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw7.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw7.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw8.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw8.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw9.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw9.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw10.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw10.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw11.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw11.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw12.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw12.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw13.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw13.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw14.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw14.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw15.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw15.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw16.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw16.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw17.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw17.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw18.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw18.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw19.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw19.xn.msky130_fd_pr__pfet_01v8_lvt[id]
+* The transient keeps the default tolerances, since gmin of 100 pS slows the reference loop's wake-up by 8 %.
+* The sweep's event-driven instance would cut trtol to 1 and treble the transient's points.
+let high = v(dvdd)[0]
+alter @vpd[dc] = high
+option reltol=1e-3 gmin=1e-12
+set xtrtol=7
+tran 10n 4.825u
+wrdata steps.txt v(ioutp) v(ioutn) v(pd)
 rusage totiter totaltime
 .endc
 .end

@@ -28,7 +28,7 @@ STEP_NS = 3.125
 RELEASE = 100e-9                  # power-down falls in the Icarus bench
 SWITCH_WINDOW = 45e-9             # from the falling edge, before the next rising edge's feedthrough
 SETTLED_AHEAD = 1e-9              # a step's start level is read this long before its clock edge
-WAKE_FALL = 0.2e-6                # power-down falls in benches/model_wakeup.sp
+WAKE_FALL = stimulus.WAKE_FALL
 
 # The sign-off tool's own .spiceinit for sky130; without hsa the same seed gives other numbers
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -112,7 +112,7 @@ def switching(time, positive, negative, codes=stimulus.SWITCHING_CODES, quiet=No
 
     The largest cell's steps set tau_settle (from its 50 % and 10 % points) and t_switch (the model's step
     crosses 50 % where the cell's does). Each charge is the area beyond the model's delayed first-order step,
-    less the area of the quiet period, which holds the clock's feedthrough alone.
+    less the area of the quiet period, which holds whatever moves with no cell switching.
     """
     time = np.asarray(time, dtype=float)
     outputs = {True: np.asarray(positive, dtype=float), False: np.asarray(negative, dtype=float)}
@@ -267,17 +267,25 @@ def environment():
 
 
 def transistor_runs(root, folder, header, netlist):
-    """The three ngspice runs of one sample, with the CPU time of each."""
+    """The one ngspice run of a sample, the sweep and then the transient, with its CPU time."""
     spiceinit = SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{root}' )"]
     Path(folder, ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-    times = {}
-    decks = {"static": ["out.txt", "cells.txt"], "switching": ["switching.txt"], "wakeup": ["wakeup.txt"]}
-    for name, outputs in decks.items():
-        Path(folder, f"model_{name}.sp").write_text(assemble(root / "benches" / f"model_{name}.sp", header, netlist))
-        spent = cpu_seconds()
-        run(["ngspice", "-b", f"model_{name}.sp"], folder, f"model_{name}.log", outputs)
-        times[f"cpu_{name}_s"] = cpu_seconds() - spent
-    return times
+    Path(folder, "model_static.sp").write_text(assemble(root / "benches" / "model_static.sp", header, netlist))
+    spent = cpu_seconds()
+    run(["ngspice", "-b", "model_static.sp"], folder, "model_static.log", ["out.txt", "cells.txt", "steps.txt"])
+    return {"cpu_ngspice_s": cpu_seconds() - spent}
+
+
+def transient_parts(path, start=stimulus.SWITCHING_START):
+    """The wake-up before start, and the switching codes from a period before it on the switching run's time."""
+    waves = read_wrdata(path, ["p", "n", "pd"])
+    time, positive, negative = waves["p"][0], waves["p"][1] / LOAD_OHMS, waves["n"][1] / LOAD_OHMS
+    if time[-1] < start + stimulus.record_start(len(stimulus.SWITCHING_CODES)):
+        raise MeasureError(f"{path}: the transient ends before the switching codes do")
+    woken = time < start
+    switched = time >= start - stimulus.PERIOD
+    return ((time[woken], positive[woken] + negative[woken]),
+            (time[switched] - start, positive[switched], negative[switched]))
 
 
 def block_results(folder):
@@ -287,10 +295,9 @@ def block_results(folder):
     v_positive, v_negative = waves["p"][1][whole], waves["n"][1][whole]
     currents, to_positive = cell_currents(folder / "cells.txt")
     current, conductance = cell_fit(currents, to_positive, v_positive, v_negative)
-    switched = read_wrdata(folder / "switching.txt", ["p", "n", "clk"])
-    blocks = switching(switched["p"][0], switched["p"][1] / LOAD_OHMS, switched["n"][1] / LOAD_OHMS)
-    woken = read_wrdata(folder / "wakeup.txt", ["p", "n", "pd"])
-    wake = wakeup(woken["p"][0], (woken["p"][1] + woken["n"][1]) / LOAD_OHMS)
+    woken, switched = transient_parts(folder / "steps.txt")
+    blocks = switching(*switched)
+    wake = wakeup(*woken)
     t_wake = wake.pop("t_wake")
     blocks |= wake
     if wake_residual(blocks) > 1e-6:

@@ -252,7 +252,42 @@ def circuit(path):
 
 
 def test_model_sweep_is_the_static_benchs_circuit():
-    assert circuit(ROOT / "benches/model_static.sp") == circuit(ROOT / "benches/static.sp")
+    """The same devices in the same order, so the same mismatch draw, and the same sources in the sweep.
+
+    The model bench adds power-down's transient and the switching sources in series with the driver inputs, which
+    are zero in the sweep.
+    """
+    lines = [line.replace("_step ", "_source ") for line in circuit(ROOT / "benches/model_static.sp")
+             if not line.startswith(("vpd ", ".include ../tests/cases/codes_switching.sp"))]
+    static = [line for line in circuit(ROOT / "benches/static.sp") if not line.startswith("vpd ")]
+    assert lines == static
+
+
+def test_switching_sources_are_zero_in_the_sweep():
+    text = (ROOT / "tests/cases/codes_switching.sp").read_text()
+    sources = re.findall(r"^vdq(b?)(\d+) (\S+) (\S+) dc 0 pwl\(0 \{-?0\*dvdd\} ", text, re.MULTILINE)
+    assert len(sources) == 40
+    assert all(step == f"q{side}{cell}_step" and source == f"q{side}{cell}_source"
+               for side, cell, step, source in sources)
+
+
+def test_transient_parts_split_at_the_switching_start(tmp_path):
+    time = np.arange(0, stimulus.SWITCHING_START + 0.7e-6, 1e-9)
+    path = tmp_path / "steps.txt"
+    np.savetxt(path, np.column_stack([time, 0.3 + 0 * time, time, 0.2 + 0 * time, time, 0 * time]))
+    (woken_time, total), (switch_time, positive, negative) = model.transient_parts(path)
+    assert woken_time[-1] < stimulus.SWITCHING_START
+    assert total == pytest.approx((0.5 / model.LOAD_OHMS) * np.ones_like(total))
+    assert switch_time[0] == pytest.approx(-stimulus.PERIOD)
+    assert positive[0] == pytest.approx(0.3 / model.LOAD_OHMS)
+
+
+def test_transient_parts_refuse_a_short_run(tmp_path):
+    time = np.arange(0, stimulus.SWITCHING_START + 0.2e-6, 1e-9)
+    path = tmp_path / "steps.txt"
+    np.savetxt(path, np.column_stack([time, 0 * time, time, 0 * time, time, 0 * time]))
+    with pytest.raises(MeasureError, match="ends before"):
+        model.transient_parts(path)
 
 
 def test_run_fails_on_an_error_line_or_a_missing_output(tmp_path):

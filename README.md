@@ -44,8 +44,9 @@ periods. Each driver pulls both switch gates low together for a short overlap at
 
 ## Results
 
-The figures below come from the fresh-clone `.ci/run` of commit 44df053 (`signoff run` on both configurations,
-SIGNOFF OPEN with only the pending rows open, SIGNOFF PASS for the array), unless another run is named. Every block
+The figures below come from the fresh-clone `.ci/run` of commit 2c003f4 (`signoff run` on both configurations,
+SIGNOFF PASS for each, with only the CI time on the pending list), unless another run is named. doc/datasheet.md
+gives every row with its worst, typical and best figure from the same run. Every block
 is simulated from its schematic except the unit array, which is the extracted layout (capacitance only), in
 ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four corners.
 
@@ -56,11 +57,17 @@ ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of th
 | wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.84 to 1.86 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
 | startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.36 to 0.82 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
 | loop_pm, reference loop phase margin | 50 deg or more | 89.5 to 92.1 deg (worst tt) | all four | schematic, extracted array |
-| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.29 mW (`signoff sim`, note "Decoder through the stock OpenROAD flow") | tt | schematic, extracted array, decoder's gate netlist |
-| standby, PD high with the clock running | 5 uA or less | 2.21 uA (`signoff sim`, note "Decoder through the stock OpenROAD flow") | ff_hot | schematic, extracted array, decoder's gate netlist |
+| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.29 mW | tt | schematic, extracted array, decoder's gate netlist |
+| standby, PD high with the clock running | 5 uA or less | 2.21 uA | ff_hot | schematic, extracted array, decoder's gate netlist |
 | dnl, worst of 30 seeds | 0.5 LSB or less | 0.128 (tt), 0.131 (ss_cold), 0.150 (ss_cold_rhigh), 0.112 LSB (ff_hot) | all four | schematic, extracted array |
 | inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.181 (tt), 0.185 (ss_cold), 0.214 (ss_cold_rhigh), 0.157 LSB (ff_hot) | all four | schematic, extracted array |
 | weight_error, the array's own row | 0.25 LSB or less (the project's) | 0.117 LSB, worst of 30 seeds | all four | extracted array |
+| model_inl, model against transistors, endpoint INL code by code | 0.2 LSB or less | 0.0011 to 0.0014 LSB over 30 seeds | ss_cold | model from schematic blocks and extracted array |
+| sfdr (stretch), model, 4096-sample 2.29 MHz sine | 56 dBc or more | 66.4 dBc, worst of 30 seeds | ss_cold | model from schematic blocks and extracted array |
+| logic_bench, decoder and model in Icarus | 0 failures | 0 of 16119 checks | none | decoder RTL and model |
+| logic_reset, unknown outputs after PD | 0 | 0 | none | decoder RTL and model |
+| flow_route, routing and DRC violations | 0 | 0 | the flow's slow and fast corners | routed decoder |
+| flow_setup, flow_hold, slack with a 5 % derate | 0 ns or more | 20.77 ns setup, 0.236 ns hold | the flow's slow and fast corners | routed decoder |
 
 The decoder's routed gate netlist draws 1.83 uA of the standby figure and about 5 uW of the power figure. FB sits within 2.03 mV
 of VREF on every seed at every corner, and the full-scale current spans 0.90 to 1.23 mA, which is the resistor's
@@ -86,13 +93,16 @@ Outside CI, once (recorded in doc/ under "Closing runs over corners", on the sam
 - `make pdphase`: PD falling and rising at eight phases of the clock at tt and ss_cold gave no runt clock pulse
   and no wrong code, and settled within 1.10 us.
 
-The `.ci/run` took 40.4 minutes on 8 cores and its sign-off runs 174.1 CPU minutes, with up to two other
-simulations beside it. Both are over CI's aims (30 minutes and 150 CPU minutes), which the pending list says.
+The `.ci/run` of commit 2c003f4 took 107 minutes on 8 cores and its sign-off runs 419.4 CPU minutes, far over
+CI's aims (30 minutes and 150 CPU minutes), which the pending list says. The model bench and the planted fault
+that reruns its 30 seeds took 166 of those CPU minutes. The bench has since been cut to one ngspice run a seed, at
+half the CPU time and with the same figures on two seeds (design note "Model bench"), which no CI run has measured
+yet.
 `make typ` takes about 24 CPU minutes (1427 s in a run of its own, 1555 s in that CI run with eight runs beside it).
 
 The plots in doc/ were drawn from that run's folders by doc/plots.py, which names the run in each title:
-linearity.png from the static seed of the largest INL, spectrum.png from the sine at tt and wakeup.png from the
-slowest wake-up.
+linearity.png from every static seed at ss_cold, spectrum.png from the sine at tt above the model's sine of the
+seed with the least SFDR at ss_cold, wakeup.png from the slowest wake-up and loop.png from the least phase margin.
 
 ### Drawn array
 

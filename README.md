@@ -45,7 +45,7 @@ periods. Each driver pulls both switch gates low together for a short overlap at
 ## Results
 
 The figures below come from the fresh-clone `.ci/run` of commit 2c003f4 (`signoff run` on both configurations,
-SIGNOFF PASS for each, with only the CI time on the pending list), unless another run is named. doc/datasheet.md
+SIGNOFF PASS for each, with only the datasheet and the CI time on the pending list), unless another run is named. doc/datasheet.md
 gives every row with its worst, typical and best figure from the same run. Every block
 is simulated from its schematic except the unit array, which is the extracted layout (capacitance only), in
 ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four corners.

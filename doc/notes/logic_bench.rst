@@ -24,11 +24,21 @@ wake-up has settled. It then plays 5373 codes:
 
 Each code is checked three times:
 
-| check | when | expected |
-|---|---|---|
-| t[19:0] | 20 ns after the rising edge that registers the code, 5 ns before the cells capture it | a run of ones of length code / 16 in t[14:0], (code mod 16) / 4 in t[17:15], bit 1 of the code on t[18] and bit 0 on t[19] |
-| IOUTP | 48 ns after that rising edge, 23 ns after the outputs switched | code × 1 mA / 255 within 0.01 LSB |
-| IOUTN | with IOUTP | (255 − code) × 1 mA / 255 within 0.01 LSB |
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - when
+     - expected
+   * - t[19:0]
+     - 20 ns after the rising edge that registers the code, 5 ns before the cells capture it
+     - a run of ones of length code / 16 in t[14:0], (code mod 16) / 4 in t[17:15], bit 1 of the code on t[18] and bit 0 on t[19]
+   * - IOUTP
+     - 48 ns after that rising edge, 23 ns after the outputs switched
+     - code × 1 mA / 255 within 0.01 LSB
+   * - IOUTN
+     - with IOUTP
+     - (255 − code) × 1 mA / 255 within 0.01 LSB
 
 The expected pattern is built in the bench as ``(1 << n) - 1`` for each field, not by the decoder's comparisons. A
 nan or infinite current fails its check. The bench prints ``failures``, ``checks`` and ``codes``, and stops with
@@ -56,11 +66,21 @@ a command's run on any line that begins with "Error:".
 The run below was ``signoff sim signoff/stadac.toml logic -j 1`` with the model's code 0 mended (the note "Model
 output before the first switching"):
 
-| bench | figure | value |
-|---|---|---|
-| stadac_logic_tb | failures | 0 of 16119 checks |
-| stadac_reset_tb | reset_unknowns | 0 |
-| stadac_reset_tb | failures | 0 of 402 checks |
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - value
+   * - stadac_logic_tb
+     - failures
+     - 0 of 16119 checks
+   * - stadac_reset_tb
+     - reset_unknowns
+     - 0
+   * - stadac_reset_tb
+     - failures
+     - 0 of 402 checks
 
 Before that change the functional bench missed one check, IOUTN at the first code 0, where the model gave 0 A.
 

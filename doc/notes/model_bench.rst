@@ -77,3 +77,7 @@ We measured on seed 1 before merging the runs:
 
 With the runs merged the wake-up figures of seed 1 were the same to four digits as those of the separate wake-up
 run, ``tau_settle`` moved from 1.27 to 1.28 ns and the printed figures were the same to four digits.
+
+``make model CORNER=ss VDD=1.62 T=-40 SEEDS=30`` with the merged run, eight runs beside each other, took 45 CPU
+minutes and 6.3 minutes of wall time, and gave the same worst figures as the CI run of commit 2c003f4: an INL
+difference of 0.0014 LSB (seed 13) and a model SFDR of 66.36 dBc (seed 7).

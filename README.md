@@ -95,9 +95,9 @@ Outside CI, once (recorded in doc/ under "Closing runs over corners", on the sam
 
 The `.ci/run` of commit 2c003f4 took 107 minutes on 8 cores and its sign-off runs 419.4 CPU minutes, far over
 CI's aims (30 minutes and 150 CPU minutes), which the pending list says. The model bench and the planted fault
-that reruns its 30 seeds took 166 of those CPU minutes. The bench has since been cut to one ngspice run a seed, at
-half the CPU time and with the same figures on two seeds (design note "Model bench"), which no CI run has measured
-yet.
+that reruns its 30 seeds took 166 of those CPU minutes. The bench has since been cut to one ngspice run a seed. Its 30
+seeds then took 45 CPU minutes in `make model` in place of 77, with the same worst figures (design note "Model
+bench"), which no CI run has measured yet.
 `make typ` takes about 24 CPU minutes (1427 s in a run of its own, 1555 s in that CI run with eight runs beside it).
 
 The plots in doc/ were drawn from that run's folders by doc/plots.py, which names the run in each title:

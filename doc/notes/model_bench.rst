@@ -80,4 +80,7 @@ run, ``tau_settle`` moved from 1.27 to 1.28 ns and the printed figures were the 
 
 ``make model CORNER=ss VDD=1.62 T=-40 SEEDS=30`` with the merged run, eight runs beside each other, took 45 CPU
 minutes and 6.3 minutes of wall time, and gave the same worst figures as the CI run of commit 2c003f4: an INL
-difference of 0.0014 LSB (seed 13) and a model SFDR of 66.36 dBc (seed 7).
+difference of 0.0014 LSB (seed 13) and a model SFDR of 66.36 dBc (seed 7). ``signoff run signoff/stadac.toml
+--only faults`` then reran model_inl on the copy with the crossed gates in 23 minutes of wall time, two runs at a
+time and 41.6 CPU minutes, against 44 minutes and 89 CPU minutes in the CI run. All 30 seeds failed, from 8.04 to
+8.19 LSB. That command's own clean pass of the whole specification was stopped unfinished.

@@ -119,8 +119,9 @@ def main(arguments):
     if not models:
         raise SystemExit(f"no model run at ss_cold with a model_out.txt under {spec}")
     model_run = min(models, key=lambda run: read_figures(run / "command.log", ("sfdr_dbc",))["sfdr_dbc"])
-    spectrum(runs_of(spec, "sine")[0], model_run)
-    print(f"sine: plotted {runs_of(spec, 'sine')[0]} and {model_run}")
+    sine = runs_of(spec, "sine")[0]
+    spectrum(sine, model_run)
+    print(f"sine: plotted {sine} and {model_run}")
     plots = {"wakeup": (wakeup, "t_wake_us", 1), "loop": (loop, "pm_deg", -1)}
     for bench, (draw, worst, sign) in plots.items():
         runs = runs_of(spec, bench)

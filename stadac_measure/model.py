@@ -26,8 +26,8 @@ WEIGHTS = [16] * 15 + [4] * 3 + [2, 1]
 WEIGHT_CLASSES = (16, 4, 2, 1)
 STEP_NS = 3.125
 RELEASE = 100e-9                  # power-down falls in the Icarus bench
-SWITCH_WINDOW = 45e-9             # from the falling edge, before the next rising edge's feedthrough
-SETTLED_AHEAD = 1e-9              # a step's start level is read this long before its clock edge
+SWITCH_WINDOW = 45e-9             # from a step's edge, before the next period
+SETTLED_AHEAD = 1e-9              # a step's start level is read this long before its edge
 WAKE_FALL = stimulus.WAKE_FALL
 
 # The sign-off tool's own .spiceinit for sky130; without hsa the same seed gives other numbers

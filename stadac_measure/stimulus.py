@@ -20,7 +20,6 @@ MODEL_SINE_SAMPLES = 4096
 MODEL_SINE_CYCLES = 469   # coherent, 2.2900 MHz at 20 MS/s
 MODEL_LEAD = 120          # periods for the model's wake-up before the ramp
 MODEL_WRAP = 16           # sine codes played ahead of the record, so that it starts as it ends
-DECODER_DELAY = 1e-9      # rising clock edge to a thermometer output, as in d_cosim
 SWITCHING_CODES = [127, 127, 143, 127, 123, 127, 125, 127, 126, 127, 127]
 WAKE_FALL = 1.2e-6        # power-down falls in the model bench's transient
 SWITCHING_START = 4.2e-6  # the model bench's switching codes start here, the wake-up settled at every corner
@@ -118,13 +117,14 @@ def driver_deck(codes, name, start=SWITCHING_START):
     bits = [thermometer(code) for code in codes]
     for line in range(20):
         levels = [pattern[line] for pattern in bits]
-        points = ["0 0", f"1.000n 0", f"{1 + 3 * EDGE * 1e9:.3f}n {levels[0]}"]
+        points = [(0, 0), (1e-9, 0), (1e-9 + 3 * EDGE, levels[0])]
         for index in range(1, len(codes)):
             if levels[index] != levels[index - 1]:
                 edge = start + record_start(index)
-                points += [f"{edge * 1e9:.3f}n {levels[index - 1]}", f"{(edge + 3 * EDGE) * 1e9:.3f}n {levels[index]}"]
+                points += [(edge, levels[index - 1]), (edge + 3 * EDGE, levels[index])]
         for side, sign in (("q", ""), ("qb", "-")):
-            pwl = " ".join(f"{time} {{{sign}{level}*dvdd}}" for time, level in (point.split() for point in points))
+            pwl = " ".join(f"{time * 1e9:.3f}n {{{sign}{level}*dvdd}}" if time else f"0 {{{sign}{level}*dvdd}}"
+                           for time, level in points)
             lines.append(f"vd{side}{line} {side}{line}_step {side}{line}_source dc 0 pwl({pwl})")
     return "\n".join(lines) + "\n"
 

@@ -74,6 +74,9 @@ We measured on seed 1 before merging the runs:
 - under hsa the transient's operating point takes each source's DC value, so the control block sets the
   power-down source's DC value to DVDD before the transient. Started from power-down entered 1.2 or 3 us
   earlier instead, the wake-up took 1.25 us in place of 1.12 us.
+- the first form of the series sources had their nodes the wrong way round, so they subtracted the cells' states
+  and IOUTP stayed at zero through the switching codes. The positive node now faces the driver input, and a test
+  checks every source's node order.
 
 With the runs merged the wake-up figures of seed 1 were the same to four digits as those of the separate wake-up
 run, ``tau_settle`` moved from 1.27 to 1.28 ns and the printed figures were the same to four digits.

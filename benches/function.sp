@@ -20,9 +20,9 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 
 .control
 set num_threads=1
-* The source margin is read on the reference cell's first unit, which has the array's geometry, bias and
-* cascode gate. The drawn array's inner nodes carry no label to probe.
-save v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xref.s0) @m.xdut.xcore.xref.xsource0.msky130_fd_pr__pfet_01v8[vdsat]
+* The array's drawn units carry no label to probe, so the reference cell's first unit, of the array's geometry
+* on the same lines, gives the unit's Vdsat.
+save v(ioutp) v(ioutn) v(avdd) @m.xdut.xcore.xref.xsource0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xref.xcascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save v(xdut.xcore.gp0) v(xdut.xcore.gn0) v(xdut.xcore.c0)
 save v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.c1)
 save v(xdut.xcore.gp2) v(xdut.xcore.gn2) v(xdut.xcore.c2)
@@ -43,8 +43,29 @@ save v(xdut.xcore.gp16) v(xdut.xcore.gn16) v(xdut.xcore.c16)
 save v(xdut.xcore.gp17) v(xdut.xcore.gn17) v(xdut.xcore.c17)
 save v(xdut.xcore.gp18) v(xdut.xcore.gn18) v(xdut.xcore.c18)
 save v(xdut.xcore.gp19) v(xdut.xcore.gn19) v(xdut.xcore.c19)
+save @m.xdut.xcore.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw0.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw1.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw2.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw3.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw3.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw3.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw4.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw4.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw4.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw5.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw5.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw5.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw6.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw6.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw6.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw7.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw7.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw7.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw8.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw8.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw8.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw9.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw9.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw9.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw10.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw10.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw10.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw11.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw11.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw11.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw12.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw12.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw12.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw13.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw13.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw13.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw14.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw14.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw14.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw15.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw15.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw15.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw16.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw16.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw16.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw17.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw17.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw17.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw18.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw18.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw18.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xsw19.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw19.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw19.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 5n 4229n
-wrdata out.txt v(ioutp) v(ioutn) v(avdd) v(xdut.xcore.xref.s0) @m.xdut.xcore.xref.xsource0.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata out.txt v(ioutp) v(ioutn) v(avdd) @m.xdut.xcore.xref.xsource0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xref.xcascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 wrdata cells.txt v(xdut.xcore.gp0) v(xdut.xcore.gn0) v(xdut.xcore.c0) v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.c1) v(xdut.xcore.gp2) v(xdut.xcore.gn2) v(xdut.xcore.c2) v(xdut.xcore.gp3) v(xdut.xcore.gn3) v(xdut.xcore.c3) v(xdut.xcore.gp4) v(xdut.xcore.gn4) v(xdut.xcore.c4) v(xdut.xcore.gp5) v(xdut.xcore.gn5) v(xdut.xcore.c5) v(xdut.xcore.gp6) v(xdut.xcore.gn6) v(xdut.xcore.c6) v(xdut.xcore.gp7) v(xdut.xcore.gn7) v(xdut.xcore.c7) v(xdut.xcore.gp8) v(xdut.xcore.gn8) v(xdut.xcore.c8) v(xdut.xcore.gp9) v(xdut.xcore.gn9) v(xdut.xcore.c9) v(xdut.xcore.gp10) v(xdut.xcore.gn10) v(xdut.xcore.c10) v(xdut.xcore.gp11) v(xdut.xcore.gn11) v(xdut.xcore.c11) v(xdut.xcore.gp12) v(xdut.xcore.gn12) v(xdut.xcore.c12) v(xdut.xcore.gp13) v(xdut.xcore.gn13) v(xdut.xcore.c13) v(xdut.xcore.gp14) v(xdut.xcore.gn14) v(xdut.xcore.c14) v(xdut.xcore.gp15) v(xdut.xcore.gn15) v(xdut.xcore.c15) v(xdut.xcore.gp16) v(xdut.xcore.gn16) v(xdut.xcore.c16) v(xdut.xcore.gp17) v(xdut.xcore.gn17) v(xdut.xcore.c17) v(xdut.xcore.gp18) v(xdut.xcore.gn18) v(xdut.xcore.c18) v(xdut.xcore.gp19) v(xdut.xcore.gn19) v(xdut.xcore.c19)
+wrdata switches.txt @m.xdut.xcore.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw0.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw1.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw2.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw3.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw3.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw3.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw4.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw4.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw4.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw5.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw5.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw5.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw6.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw6.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw6.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw7.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw7.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw7.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw8.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw8.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw8.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw9.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw9.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw9.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw10.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw10.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw10.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw11.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw11.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw11.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw12.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw12.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw12.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw13.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw13.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw13.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw14.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw14.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw14.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw15.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw15.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw15.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw16.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw16.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw16.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw17.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw17.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw17.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw18.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw18.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw18.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xsw19.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw19.xn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsw19.xp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .endc
 .end

@@ -121,10 +121,34 @@ def excursion(time, value, edges, before=1e-9, after=20e-9):
     return largest
 
 
+def least_sum(time, positive, negative, edges, before=1e-9, after=20e-9):
+    """Least sum of a cell's two switch currents through each edge's window, over the sum settled before the edge."""
+    time = np.asarray(time)
+    total = np.abs(np.asarray(positive) + np.asarray(negative))
+    if not len(edges):
+        raise MeasureError("no transition to take the switch currents' sum over")
+    least = np.inf
+    for edge in edges:
+        settled = at(time, total, edge - before)[0]
+        if settled <= 0:
+            raise MeasureError(f"the cell carries no current before its edge at {edge:g} s")
+        window = (time >= edge - before) & (time <= edge + after)
+        least = min(least, total[window].min() / settled)
+    return float(least)
+
+
+def toggles(codes, cell):
+    """Indices of the codes at which a cell's thermometer input changes."""
+    levels = [stimulus.thermometer(code)[cell] for code in codes]
+    return [k for k in range(1, len(codes)) if levels[k] != levels[k - 1]]
+
+
 def function(folder):
     names = [f"{kind}{cell}" for cell in range(20) for kind in ("gp", "gn", "c")]
-    waves = read_wrdata(folder / "out.txt", ["p", "n", "avdd", "source", "vdsat"])
+    waves = read_wrdata(folder / "out.txt", ["p", "n", "avdd", "vdsat", "cascode"])
     cells = read_wrdata(folder / "cells.txt", names)
+    switches = read_wrdata(folder / "switches.txt",
+                           [f"{kind}{cell}" for cell in range(20) for kind in ("ip", "in", "vdsat")])
     time, positive = waves["p"]
     codes = stimulus.with_lead(stimulus.function_codes())
     played = range(stimulus.LEAD, len(codes))
@@ -132,7 +156,7 @@ def function(folder):
     error, lsb = settled_error([codes[k] for k in played], samples)
     start = stimulus.record_start(stimulus.LEAD)
     edges = [stimulus.record_start(k) for k in played]
-    cross, cross_times, moved = [], [], []
+    cross, cross_times, moved, sums = [], [], [], []
     for cell in range(20):
         cell_time = cells[f"gp{cell}"][0]
         late = cell_time >= start
@@ -140,13 +164,25 @@ def function(folder):
         cross += list(level)
         cross_times += list(when)
         moved.append(excursion(cell_time, cells[f"c{cell}"][1], edges))
+        toggled = [stimulus.record_start(k) for k in toggles(codes, cell) if k >= stimulus.LEAD]
+        sums.append(least_sum(switches[f"ip{cell}"][0], switches[f"ip{cell}"][1], switches[f"in{cell}"][1], toggled))
     if not cross:
         raise MeasureError("no switch gate pair crossed during the record")
-    sample_times = [stimulus.sample_time(k) for k in played]
-    source_vsd = at(time, waves["avdd"][1] - waves["source"][1], sample_times)
-    vdsat = np.abs(at(time, waves["vdsat"][1], sample_times))
+
+    # Margins at full scale, where every cell steers to IOUTP. The array's drawn units carry no probe, so the
+    # Vdsat of the reference cell's first unit, of the same geometry and on the same lines, stands for theirs.
+    full = [stimulus.sample_time(k) for k in played if codes[k] == 255]
+    if not full:
+        raise MeasureError("the record never plays code 255")
+    output = at(time, positive, full)
+    line = [at(cells[f"c{cell}"][0], cells[f"c{cell}"][1], full) for cell in range(20)]
+    switch_vdsat = [np.abs(at(switches[f"vdsat{cell}"][0], switches[f"vdsat{cell}"][1], full)) for cell in range(20)]
+    unit_vdsat = np.abs(at(time, waves["vdsat"][1], full)) + np.abs(at(time, waves["cascode"][1], full))
+    switch_margin = min(np.min(line[cell] - output - switch_vdsat[cell]) for cell in range(20))
+    array_margin = min(np.min(at(time, waves["avdd"][1], full) - line[cell] - unit_vdsat) for cell in range(20))
     return {"err_lsb": error, "lsb_mv": abs(lsb) * 1e3, "cross_v": max(cross), "cnode_excursion_v": max(moved),
-            "source_margin_v": float(np.min(source_vsd - vdsat)),
+            "switch_sum_min": min(sums), "switch_sum_cell": int(np.argmin(sums)),
+            "switch_margin_v": float(switch_margin), "array_margin_v": float(array_margin),
             "skew_ps": skew(edges, cross_times, stimulus.PERIOD / 2) * 1e12}
 
 

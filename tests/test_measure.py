@@ -269,6 +269,42 @@ def test_excursion_beyond_the_settled_span():
     assert post.excursion(time, 1.5 - value, [10e-9]) == pytest.approx(0.2, abs=1e-3)
 
 
+def switch_currents(dips):
+    """A cell's current moving from one switch to the other at 10 ns and 60 ns, the sum dipping at each edge."""
+    time = np.linspace(0, 100e-9, 10001)
+    share = np.clip((time - 10e-9) / 1e-9, 0, 1) - np.clip((time - 60e-9) / 1e-9, 0, 1)
+    dip = sum(depth * np.exp(-((time - edge - 0.5e-9) / 0.3e-9) ** 2) for edge, depth in zip((10e-9, 60e-9), dips))
+    total = 60e-6 * (1 - dip)
+    return time, -total * (1 - share), -total * share
+
+
+@pytest.mark.parametrize("dips, expected", [((0.7, 0.2), 0.3), ((0.2, 0.7), 0.3), ((0.05, 0.1), 0.9)])
+def test_least_sum_is_the_deepest_dip_of_either_edge(dips, expected):
+    time, positive, negative = switch_currents(dips)
+    assert post.least_sum(time, positive, negative, [10e-9, 60e-9]) == pytest.approx(expected, abs=2e-3)
+    assert post.least_sum(time, negative, positive, [60e-9, 10e-9]) == pytest.approx(expected, abs=2e-3)
+
+
+def test_least_sum_is_a_share_of_the_settled_current():
+    time, positive, negative = switch_currents((0.5, 0.5))
+    assert post.least_sum(time, 3 * positive, 3 * negative, [10e-9]) == pytest.approx(0.5, abs=2e-3)
+
+
+def test_least_sum_refuses_no_edges_and_a_dead_cell():
+    time, positive, negative = switch_currents((0.5, 0.5))
+    with pytest.raises(MeasureError):
+        post.least_sum(time, positive, negative, [])
+    with pytest.raises(MeasureError):
+        post.least_sum(time, 0 * positive, 0 * negative, [10e-9])
+
+
+def test_toggles_of_an_msb_and_the_lsb():
+    codes = [0, 16, 16, 15, 255]
+    assert post.toggles(codes, 0) == [1, 3, 4]
+    assert post.toggles(codes, 19) == [3]
+    assert post.toggles(codes, 18) == [3]
+
+
 def test_average_of_a_square_wave_over_whole_periods():
     time = np.linspace(0, 1e-6, 100001)
     value = np.where((time % 50e-9) < 25e-9, 3e-3, 1e-3)

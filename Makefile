@@ -18,7 +18,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc model array crossings pdphase flow logic check test stimulus datasheet clean
+.PHONY: all setup build typ corners mc model array crossings pdphase sines flow logic check test stimulus datasheet clean
 
 all: build
 
@@ -102,6 +102,10 @@ crossings: build
 pdphase: build
 	signoff sim $(CLOSING) pdphase --corner tt,ss_cold --at pd_phase=$(PHASES) -j $(JOBS) \
 		--out build/pdphase | tee build/pdphase.log
+
+# The sine at the other corners, at the crossings and on seeds 1 to 3 at tt, each row at its own corners
+sines: build
+	signoff sim $(CLOSING) sine -j $(JOBS) --out build/sines | tee build/sines.log
 
 # DATASHEET
 # From the last `make check`: its sign-off runs leave their folders and figures under build/signoff

@@ -4,6 +4,7 @@ stadac reference loop gain, broken at FB with the full array on VBP
 .include ../cells/stadac_refamp.sp
 .include ../cells/stadac_refcell.sp
 .include ../cells/stadac_casbias.sp
+.include ../cells/stadac_swbias.sp
 .include ../cells/stadac_array.sp
 .include ../cells/stadac_switch.sp
 
@@ -27,8 +28,8 @@ xarray avdd vbp vcasc c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 + c15 c16 c17 c18 c19 stadac_array
 
 * SWITCH GATES AT CODE 128
-* MSB cells 0 to 7 steer to IOUTP, every other cell to IOUTN.
-von gate_on 0 0
+* MSB cells 0 to 7 steer to IOUTP, every other cell to IOUTN. The on gates sit on the on-level generator's VL.
+xswbias avdd vss vbp vcasc pd gate_on stadac_swbias
 voff gate_off 0 {dvdd}
 rgp0 gate_on gp0 1k
 rgn0 gate_off gn0 1k

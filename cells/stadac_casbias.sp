@@ -11,9 +11,10 @@ xmirror1 VCASC sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=
 xmirror2 VCASC sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror3 VCASC sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmirror4 VCASC sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror5 VCASC sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CASCODE GATE DIODE
-xdiode VCASC VCASC AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=0.95 l=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xdiode VCASC VCASC AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=1.14 l=1 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 $ widened with the sixth mirror, so VCASC keeps its level
 
 * CASCODE HOLD AFTER POWER-DOWN
 * VCASC is parked at AVDD, and at a small replica current its diode puts it far above its final level, so the
@@ -25,6 +26,13 @@ xholdcap hold VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xholdrelease hold sense VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one replica current
 xholdpull VCASC hold held VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdenable held pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCASC DECOUPLING
+* About 7.5 pF beside the cascodes' 4 pF of gates, switched and drained in power-down as on VBP in the amplifier
+xcapswitch VCASC pdb casccap VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcapdrain casccap pdb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcasccap0 AVDD casccap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xcasccap1 AVDD casccap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
 
 * POWER DOWN
 xsenseoff sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,50 +7,53 @@ xamp AVDD VSS FB VREF VBP PD stadac_refamp
 xref AVDD VSS VBP VCASC FB stadac_refcell
 xcas AVDD VSS VBP VCASC PD stadac_casbias
 
+* SWITCH ON-LEVEL
+xswbias AVDD VSS VBP VCASC PD VL stadac_swbias
+
 * UNIT ARRAY
 xarray AVDD VBP VCASC C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14
 + C15 C16 C17 C18 C19 stadac_array
 
 * DRIVERS AND SWITCH PAIRS
-xdrv0 DVDD VSS Q0 QB0 GP0 GN0 stadac_swdrv weight=16
+xdrv0 DVDD VSS VL Q0 QB0 GP0 GN0 stadac_swdrv weight=16
 xsw0 C0 GP0 GN0 IOUTP IOUTN stadac_switch weight=16
-xdrv1 DVDD VSS Q1 QB1 GP1 GN1 stadac_swdrv weight=16
+xdrv1 DVDD VSS VL Q1 QB1 GP1 GN1 stadac_swdrv weight=16
 xsw1 C1 GP1 GN1 IOUTP IOUTN stadac_switch weight=16
-xdrv2 DVDD VSS Q2 QB2 GP2 GN2 stadac_swdrv weight=16
+xdrv2 DVDD VSS VL Q2 QB2 GP2 GN2 stadac_swdrv weight=16
 xsw2 C2 GP2 GN2 IOUTP IOUTN stadac_switch weight=16
-xdrv3 DVDD VSS Q3 QB3 GP3 GN3 stadac_swdrv weight=16
+xdrv3 DVDD VSS VL Q3 QB3 GP3 GN3 stadac_swdrv weight=16
 xsw3 C3 GP3 GN3 IOUTP IOUTN stadac_switch weight=16
-xdrv4 DVDD VSS Q4 QB4 GP4 GN4 stadac_swdrv weight=16
+xdrv4 DVDD VSS VL Q4 QB4 GP4 GN4 stadac_swdrv weight=16
 xsw4 C4 GP4 GN4 IOUTP IOUTN stadac_switch weight=16
-xdrv5 DVDD VSS Q5 QB5 GP5 GN5 stadac_swdrv weight=16
+xdrv5 DVDD VSS VL Q5 QB5 GP5 GN5 stadac_swdrv weight=16
 xsw5 C5 GP5 GN5 IOUTP IOUTN stadac_switch weight=16
-xdrv6 DVDD VSS Q6 QB6 GP6 GN6 stadac_swdrv weight=16
+xdrv6 DVDD VSS VL Q6 QB6 GP6 GN6 stadac_swdrv weight=16
 xsw6 C6 GP6 GN6 IOUTP IOUTN stadac_switch weight=16
-xdrv7 DVDD VSS Q7 QB7 GP7 GN7 stadac_swdrv weight=16
+xdrv7 DVDD VSS VL Q7 QB7 GP7 GN7 stadac_swdrv weight=16
 xsw7 C7 GP7 GN7 IOUTP IOUTN stadac_switch weight=16
-xdrv8 DVDD VSS Q8 QB8 GP8 GN8 stadac_swdrv weight=16
+xdrv8 DVDD VSS VL Q8 QB8 GP8 GN8 stadac_swdrv weight=16
 xsw8 C8 GP8 GN8 IOUTP IOUTN stadac_switch weight=16
-xdrv9 DVDD VSS Q9 QB9 GP9 GN9 stadac_swdrv weight=16
+xdrv9 DVDD VSS VL Q9 QB9 GP9 GN9 stadac_swdrv weight=16
 xsw9 C9 GP9 GN9 IOUTP IOUTN stadac_switch weight=16
-xdrv10 DVDD VSS Q10 QB10 GP10 GN10 stadac_swdrv weight=16
+xdrv10 DVDD VSS VL Q10 QB10 GP10 GN10 stadac_swdrv weight=16
 xsw10 C10 GP10 GN10 IOUTP IOUTN stadac_switch weight=16
-xdrv11 DVDD VSS Q11 QB11 GP11 GN11 stadac_swdrv weight=16
+xdrv11 DVDD VSS VL Q11 QB11 GP11 GN11 stadac_swdrv weight=16
 xsw11 C11 GP11 GN11 IOUTP IOUTN stadac_switch weight=16
-xdrv12 DVDD VSS Q12 QB12 GP12 GN12 stadac_swdrv weight=16
+xdrv12 DVDD VSS VL Q12 QB12 GP12 GN12 stadac_swdrv weight=16
 xsw12 C12 GP12 GN12 IOUTP IOUTN stadac_switch weight=16
-xdrv13 DVDD VSS Q13 QB13 GP13 GN13 stadac_swdrv weight=16
+xdrv13 DVDD VSS VL Q13 QB13 GP13 GN13 stadac_swdrv weight=16
 xsw13 C13 GP13 GN13 IOUTP IOUTN stadac_switch weight=16
-xdrv14 DVDD VSS Q14 QB14 GP14 GN14 stadac_swdrv weight=16
+xdrv14 DVDD VSS VL Q14 QB14 GP14 GN14 stadac_swdrv weight=16
 xsw14 C14 GP14 GN14 IOUTP IOUTN stadac_switch weight=16
-xdrv15 DVDD VSS Q15 QB15 GP15 GN15 stadac_swdrv weight=4
+xdrv15 DVDD VSS VL Q15 QB15 GP15 GN15 stadac_swdrv weight=4
 xsw15 C15 GP15 GN15 IOUTP IOUTN stadac_switch weight=4
-xdrv16 DVDD VSS Q16 QB16 GP16 GN16 stadac_swdrv weight=4
+xdrv16 DVDD VSS VL Q16 QB16 GP16 GN16 stadac_swdrv weight=4
 xsw16 C16 GP16 GN16 IOUTP IOUTN stadac_switch weight=4
-xdrv17 DVDD VSS Q17 QB17 GP17 GN17 stadac_swdrv weight=4
+xdrv17 DVDD VSS VL Q17 QB17 GP17 GN17 stadac_swdrv weight=4
 xsw17 C17 GP17 GN17 IOUTP IOUTN stadac_switch weight=4
-xdrv18 DVDD VSS Q18 QB18 GP18 GN18 stadac_swdrv weight=2
+xdrv18 DVDD VSS VL Q18 QB18 GP18 GN18 stadac_swdrv weight=2
 xsw18 C18 GP18 GN18 IOUTP IOUTN stadac_switch weight=2
-xdrv19 DVDD VSS Q19 QB19 GP19 GN19 stadac_swdrv weight=1
+xdrv19 DVDD VSS VL Q19 QB19 GP19 GN19 stadac_swdrv weight=1
 xsw19 C19 GP19 GN19 IOUTP IOUTN stadac_switch weight=1
 
 * ESTIMATED WIRE LOADS

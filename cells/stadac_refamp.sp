@@ -25,6 +25,23 @@ xload OUT bias AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 
 xcomp first compmid sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 xzero compmid OUT VSS sky130_fd_pr__res_high_po w=1 l=20 $ about 6.5 kOhm: left-half-plane zero, so VBP stops without overshoot after slewing
 
+* VBP DECOUPLING
+* About 30 pF of inverted pfet to AVDD, beside the array's own 29 pF of gates, so the edges' kicks and supply noise
+* stay common to the sources' gate and source. It lowers the output pole, and the loop keeps more than 75 deg of
+* phase margin with the output stage as it was. The switch opens in power-down, so the capacitor keeps its charge
+* over a short power-down. A floating plate would leak down through the switch's junction and pull VBP below its
+* level at release, so a weak pull-up drains it toward AVDD, the safe side, over some microseconds.
+xvbpswitch OUT pdb vbpcap VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 50 Ohm
+xvbpdrain vbpcap pdb AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbpcap0 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 3.8 pF each, lvt to stay inverted at ss
+xvbpcap1 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xvbpcap2 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xvbpcap3 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xvbpcap4 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xvbpcap5 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xvbpcap6 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+xvbpcap7 AVDD vbpcap AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58
+
 * SLEW BOOST
 * While a replica of two units on OUT carries less than a quarter to a half of their current (the array is still off
 * after power-down), a mirror of the bias adds about four tail currents into the first stage's output, so OUT

@@ -1,4 +1,4 @@
-.subckt stadac_swdrv DVDD VSS Q QB GP GN weight=1
+.subckt stadac_swdrv DVDD VSS VL Q QB GP GN weight=1
 * Each gate is a NOR of its own input and the other gate, so a gate falls on its input edge and rises
 * only once the other gate is low. Both switches conduct through every transition.
 * The switch body sits on C, so the whole gate oxide couples the gate swing into C. The pull-ups stop
@@ -6,9 +6,9 @@
 * Widths scale with the weight from 0.42 um a unit, so the 1 and 16 unit cells see the same edges.
 
 * GP = NOR(Q, GN)
-xnp GP Q VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*weight} l=2 $ L=2 sets the gate fall rate
+xnp GP Q VL VSS sky130_fd_pr__nfet_01v8 w={0.42*weight} l=2 $ L=2 sets the gate fall rate
 + ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
-xhp GP GN VSS VSS sky130_fd_pr__nfet_01v8 w={1.26*weight} l=0.15 $ holds GP until GN is near VSS
+xhp GP GN VL VSS sky130_fd_pr__nfet_01v8 w={1.26*weight} l=0.15 $ holds GP until GN is near VSS
 + ad={0.3654*weight} as={0.3654*weight} pd={2.52*weight+0.58} ps={2.52*weight+0.58}
 xap mp Q DVDD DVDD sky130_fd_pr__pfet_01v8 w={0.42*weight} l=0.15
 + ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
@@ -18,9 +18,9 @@ xdp dp dp GP VSS sky130_fd_pr__nfet_01v8 w={0.42*weight} l=0.15 $ diode drop lim
 + ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
 
 * GN = NOR(QB, GP)
-xnn GN QB VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*weight} l=2
+xnn GN QB VL VSS sky130_fd_pr__nfet_01v8 w={0.42*weight} l=2
 + ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
-xhn GN GP VSS VSS sky130_fd_pr__nfet_01v8 w={1.26*weight} l=0.15
+xhn GN GP VL VSS sky130_fd_pr__nfet_01v8 w={1.26*weight} l=0.15
 + ad={0.3654*weight} as={0.3654*weight} pd={2.52*weight+0.58} ps={2.52*weight+0.58}
 xan mn QB DVDD DVDD sky130_fd_pr__pfet_01v8 w={0.42*weight} l=0.15
 + ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}

@@ -29,11 +29,11 @@ xreplica drain VL replica replica sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.
 * Two uncascoded units feed the tail, because a cascode would leave no headroom above the lvt pair at 1.62 V.
 xtail0 tail VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail1 tail VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpairtop sinkgate top tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, well on the tail
-xpairreplica repdown replica tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairtop sinkgate top tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so the pair stays linear over a wide input and the DC sweeps converge
+xpairreplica repdown replica tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SHUNT AND PULL-UP, 30 TIMES EACH SIDE
-* Both mirrors move against each other, so VL sees twice the pair's transconductance times 30, about 3 mS.
+* Both mirrors move against each other, so VL sees twice the pair's transconductance times 30, a few mS.
 * L=0.5 keeps the mirror poles well above the loop's crossover and their channel modulation small.
 xsinkdiode sinkgate sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshunt VL sinkgate VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58

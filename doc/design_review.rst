@@ -138,6 +138,94 @@ column names the bench or run that covers the finding now, or the later work tha
      - The note now says what was run and where its figures are recorded, in the project's own terms.
      - Reading the note.
 
+The landed macro was reviewed in the same way, and so was the plan for the specification's later work. Their
+findings follow, with the plan's under P.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - Each transition kicks VBP and VCASC by an amount that scales with level times step: VCASC is one lvt diode
+       at about 20 uA on 4 pF, and above the loop's bandwidth only the amplifier's output stage holds VBP.
+     - serious
+     - 30 pF on VBP and 7.5 pF on VCASC of MOS capacitor to AVDD, switched off the line in power-down (P4), and a
+       sixth more current in the cascode diode. Most of the slow kick came from the on cells' common nodes
+       following the output (R19), and with R19 fixed the lines no longer set SFDR (see the note on dynamic
+       linearity).
+     - ``loop_pm_target``, ``wakeup_target`` and ``wakeup_overshoot`` at every corner; the short sine of the note.
+   * - R18
+     - The gates cross at the driver's NMOS threshold, not at the switch's, so both switches are near off at the
+       crossing and C moves 0.12 to 0.18 V.
+     - serious
+     - Open after three recorded attempts. The whole gate oxide couples the falling gate into C, so a sum of 0.9
+       needs edges slower than about 0.1 V/ns (see the note on dynamic linearity). The driver is the landed one
+       on VL, and the dip no longer limits SFDR.
+     - ``switch_sum`` and ``cnode_excursion`` at every corner, pending with their best figures.
+   * - R19
+     - With its gate at 0 V the on switch is in triode near the top of the swing at tt, ss hot and ff_hot, so C
+       follows the output and its capacitance loads it.
+     - serious
+     - The on gate sits at VL from a replica loop (stadac_swbias) that holds an on cell's common node at
+       1.875 x VREF at every corner. The sine at ff_hot rose from 51.7 to 62.6 dBc.
+     - ``switch_margin`` at every corner; ``sine_target`` at tt; ``make sines``.
+   * - R20
+     - The model has one switching delay, one settling time, glitch charge by weight and no bias-line state, so its
+       stretch SFDR cannot see what limits the transistors.
+     - serious
+     - Open, for the next piece of work on the model.
+     - ``model_transitions`` in signoff/pending.
+   * - R21
+     - The transistor sine ran at tt on the nominal device only.
+     - serious
+     - ``make sines`` runs the sine at the other corners, at the crossings and on seeds 1 to 3 at tt, against a
+       58 dBc target of the project's, and doc/ records it.
+     - ``sine_corners`` and ``sine_seeds`` of signoff/extra/closing.toml, in the record of the closing runs.
+   * - R22
+     - The function bench read the source margin on the reference cell's first unit, whose drain sits at FB.
+     - minor
+     - The bench prints ``array_margin_v`` from the array's own cell lines at the full-scale code.
+     - ``function`` at every corner.
+   * - R23
+     - The crossed-gates fault reran the model row's 30 seeds, 12.7 of CI's 49.9 minutes.
+     - serious
+     - The fault aims at ``model_inl_nominal``, one run at ss_cold. The CPU budget as a whole is the next piece of
+       work.
+     - ``crossed_gates`` in CI; ``ci_time`` in signoff/pending.
+   * - R24
+     - The ci_time row gave an earlier run's figures.
+     - minor
+     - The row holds the last fresh-clone run's figures.
+     - signoff/pending, printed by CI.
+   * - P4
+     - A capacitor on a line parked at AVDD in power-down would be empty at every release and bring back the
+       wake-up overshoot, and a 0.1 mV budget is far too tight for VCASC.
+     - serious
+     - Each capacitor sits behind a switch that opens in power-down, and each line has a budget of its own. The
+       output stage was not scaled: with the capacitor the loop keeps 76 deg or more.
+     - ``wakeup_overshoot`` and ``wakeup_target`` at every corner.
+   * - P7
+     - A fixed on-gate level that saturates the switch at ff_hot leaves the cascode about 0.1 V at ss_cold.
+     - minor
+     - The level follows the switch's threshold through the replica, and the cascode keeps about 0.2 V at
+       ss_cold.
+     - ``switch_margin`` and ``array_margin_v`` of ``function`` at every corner.
+   * - P1
+     - CI's CPU time is over its budget before any new block.
+     - serious
+     - Open, for the work on CI's time.
+     - ``ci_time`` in signoff/pending.
+   * - P2, P3, P5, P6
+     - The trim range, trim by resistor taps, the flat-VREF drift and the standby share of the trim path.
+     - serious (P2, P3), minor (P5, P6)
+     - Open, for the bandgap and trim work; P5 was a correction to the plan's arithmetic.
+     - ``bandgap`` and ``fullscale_trim`` in signoff/pending.
+
 We found more while this work was done:
 
 .. list-table::
@@ -181,10 +269,22 @@ We found more while this work was done:
        56 dBc. The third harmonic is the largest spur, and the settled samples alone give 64.6 dBc at tt and 64.9 dBc
        at ss_hot, so it comes from the transitions.
      - serious
-     - Open. No row binds the sine outside tt. In a diagnostic run with VBP and VCASC held by 10 nF, SFDR at ss_hot
-       rose to 57.4 dBc and the settled error fell fivefold, so the bias lines' kick at each transition is part of
-       the cause (see the record of the closing runs).
-     - ``sine`` at tt in CI; the sines of the closing runs.
+     - The on switch was in triode near the top of the swing (R19). With the switch on-level the sine at tt and
+       ff_hot gave 62.7 and 62.6 dBc, at the record's ideal figure (see the note on dynamic linearity).
+     - ``sine`` and ``sine_target`` at tt in CI; ``make sines``.
+   * - S6
+     - The plan budgets VBP at about 0.1 mV for 0.02 LSB, but at 0.8 % of the current a mV 0.02 LSB is 0.01 mV, so
+       0.1 mV is about 0.2 LSB.
+     - minor
+     - Corrected in the note on dynamic linearity. The decoupled VBP spreads 0.022 mV at the edges of the short
+       sine at tt, about 0.04 LSB, and with the switch saturated it no longer sets SFDR.
+     - The short sine of the note.
+   * - S7
+     - A driver with a faster fall and lvt holds raised the switch-current sum but leaked 0.53 uA more in standby
+       at ff_hot and grew the common-node excursion.
+     - minor
+     - Not taken. The driver is the landed one on VL (see R18).
+     - ``standby`` at ff_hot; the attempts of the note on dynamic linearity.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
 ``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's

@@ -23,13 +23,17 @@ Icarus and plays the long sine record. doc/datasheet.md is written from the sign
                                               ▲              └──► stadac_refcell, 8 units ─► Rref
                                               └──────── FB ◄─────────────────────────────────┘
                                    stadac_casbias ─► VCASC to the array and the reference cell
+                                   stadac_swbias ──► VL, the on level of every driver
 ```
 
 The segmentation is 15 MSB cells of 16 units, 3 NSB cells of 4 units, and binary cells of 2 and 1 units. The
 decoder registers the code on the rising clock edge, and each cell's retiming flip-flop captures on the falling
 edge, so every switch fires on the same edge whatever the decoder's delay. The output lags the code by 1.5 clock
-periods. Each driver pulls both switch gates low together for a short overlap at every transition
-(make before break), so the cell's current always has a path and its common node barely moves.
+periods. Each driver lets the off-going gate rise only once the other gate is low (make before break), so the
+cell's current always has a path. An on gate sits at VL, which a replica loop sets so that every on cell's
+common node stays near 1.875 x VREF: the switch is saturated up to the full-scale output at every corner, and
+the cascode keeps its headroom at 1.62 V. VBP and VCASC carry MOS capacitors to AVDD that a switch takes off the
+line in power-down, so they keep their charge.
 
 | pin | direction | function |
 |---|---|---|
@@ -130,6 +134,7 @@ make datasheet                                # plots and doc/datasheet.md from 
 make check                                    # measurement tests and `signoff run`, then signoff/pending
 make crossings                                # closing runs at the crossings of the ranges, outside CI
 make pdphase                                  # power-down at eight phases of the clock, outside CI
+make sines                                    # the sine at the other corners, the crossings and seeds 1 to 3 at tt, outside CI
 ```
 
 `make typ`, `make model` and `make check` set up what they need on a fresh machine (the Python packages of requirements.txt,

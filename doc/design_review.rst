@@ -285,6 +285,15 @@ We found more while this work was done:
      - minor
      - Not taken. The driver is the landed one on VL (see R18).
      - ``standby`` at ff_hot; the attempts of the note on dynamic linearity.
+   * - S8
+     - With the on-level loop's error pair wide and in weak inversion, the static sweep's continuation failed at
+       nearly every MSB code at ff_hot and restarted from gmin stepping: 57698 Newton iterations a seed, and the
+       static bench took 228 CPU minutes of a 449.6-minute CI run (commit 64abec1).
+     - serious
+     - The pair is narrow (W/L 2/1), so it stays linear over a wider input: 6841 iterations on the same seed. With
+       VL held by a source the same seed took 7558, so the loop alone had caused the restarts (see the note on
+       dynamic linearity).
+     - ``static`` at every corner, with its CPU time printed by ``.ci/run``.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
 ``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's

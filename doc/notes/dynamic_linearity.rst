@@ -83,6 +83,14 @@ At 1.875 x VREF the settled error grew on the full-scale steps, because VL rang 
 (a hand copy of the function bench that plays the driver inputs directly and saves VL, at ss_cold). The MOS
 capacitor cut that to +30/-22 mV and the error to 0.125 LSB, and the decoupled bias lines below to 0.089 LSB.
 
+The first CI run with the on-level (commit 64abec1) took 449.6 CPU minutes, 228 of them in the static bench. At
+ff_hot the sweep's continuation failed at nearly every MSB code and restarted from gmin stepping, 57698 Newton
+iterations for seed 5. We ran that seed's deck by hand: with VL held by a source it took 7558 iterations, with
+the error pair narrowed from W/L 40/1 to 2/1 (out of weak inversion, so it stays linear over a wider input)
+6841, and with the pull-up fed from VBP instead of the loop 8233. The pair was narrowed. The transients did not
+slow: the function bench at tt took 524 to 533 s of run time on the landed circuit, on this one, with the narrow
+pair and without the VL capacitor, four runs side by side.
+
 The 512-sample sine with the on-level and the VL capacitor alone, before the bias lines were decoupled
 (``signoff sim signoff/stadac.toml sine --corner tt,ff_hot``, extracted array, nominal device), gave 62.73 dBc at
 tt and 62.57 dBc at ff_hot, against 56.86 and 51.7 dBc before and the record's ideal 62.6 dBc. So the on switch
@@ -131,3 +139,17 @@ the weight 16 cell only with a 12 ns rise of the other gate. The targets stay pe
 and the driver is the landed one on VL. The sine no longer shows the cost: the glitch that the dip leaves is
 nearly the same charge at every output level (-38 to -43 fC a weight 16 transition from 0.05 to 0.55 V at tt in
 the one-cell bench), so it acts mostly as a linear filter of the code steps.
+
+Results
+-------
+
+The CI run of commit 64abec1 (fresh clone, 8 cores, extracted array, nominal device for the sine) gave the sine
+at tt 62.71 dBc, against 56.86 dBc before and the specification's 56. The CI run of commit 364f39e, with the
+narrow error pair, gave the function bench's figures of the README at the four corners: the on switch keeps
+0.030 V (ff_hot) to 0.271 V of Vsd over Vdsat at full scale and the array 0.206 V (ss_cold) or more, the least
+switch-current sum is 0.09 to 0.18 and the common node moves 0.100 to 0.159 V. Phase margin is 78.1 deg or more,
+wake-up 1.81 us at worst with 8.7 % overshoot at worst, standby 2.21 uA and power 2.51 mW. Its sine ran past
+the bench's 60-minute time-out because three sines at ss_cold, ss_cold_rhigh and ff_hot ran beside it by hand,
+and those three were stopped by the same time-out, so the sine on the final circuit has no figure yet beyond
+tt of 64abec1 and ff_hot of the hand run above (62.57 dBc). The crossings and the three seeds at tt of
+``make sines`` have not been run on this circuit.

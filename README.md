@@ -48,63 +48,67 @@ line in power-down, so they keep their charge.
 
 ## Results
 
-The figures below come from the fresh-clone `.ci/run` of commit 2c003f4 (`signoff run` on both configurations,
-SIGNOFF PASS for each, with only the datasheet and the CI time on the pending list), unless another run is named. doc/datasheet.md
-gives every row with its worst, typical and best figure from the same run. Every block
-is simulated from its schematic except the unit array, which is the extracted layout (capacitance only), in
-ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four corners.
+The figures below come from the fresh-clone `.ci/run` of commit 364f39e (`signoff run` on both configurations,
+SIGNOFF PASS for the array; the macro's rows as listed, see below for the sine), unless another run is named. doc/datasheet.md and the plots were last written from
+the CI run of commit 2c003f4, before this circuit, and wait for a run whose sine finishes. Every block is simulated from its schematic except the unit array, which is the extracted layout
+(capacitance only), in ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four
+corners.
 
 | row | limit | figure | corners | source |
 |---|---|---|---|---|
-| sine_typ, SFDR of the 512-sample sine | 56 dBc or more | 56.9 dBc (ideal 8-bit record: 62.6) | tt | schematic, extracted array |
-| function, settled-sample error | 1 LSB or less | 0.027 to 0.109 LSB (worst ff_hot) | all four | schematic, extracted array |
-| wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.84 to 1.86 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
-| startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.36 to 0.82 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
-| loop_pm, reference loop phase margin | 50 deg or more | 89.5 to 92.1 deg (worst tt) | all four | schematic, extracted array |
-| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.29 mW | tt | schematic, extracted array, decoder's gate netlist |
+| sine_typ, SFDR of the 512-sample sine | 56 dBc or more | 62.7 dBc (ideal 8-bit record: 62.6) | tt | schematic, extracted array |
+| function, settled-sample error | 1 LSB or less | 0.042 to 0.107 LSB (worst tt) | all four | schematic, extracted array |
+| wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.81 to 1.81 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
+| startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.58 to 0.81 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
+| loop_pm, reference loop phase margin | 50 deg or more | 78.1 to 84.3 deg (worst ss_cold) | all four | schematic, extracted array |
+| power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.51 mW | tt | schematic, extracted array, decoder's gate netlist |
 | standby, PD high with the clock running | 5 uA or less | 2.21 uA | ff_hot | schematic, extracted array, decoder's gate netlist |
-| dnl, worst of 30 seeds | 0.5 LSB or less | 0.128 (tt), 0.131 (ss_cold), 0.150 (ss_cold_rhigh), 0.112 LSB (ff_hot) | all four | schematic, extracted array |
-| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.181 (tt), 0.185 (ss_cold), 0.214 (ss_cold_rhigh), 0.157 LSB (ff_hot) | all four | schematic, extracted array |
+| dnl, worst of 30 seeds | 0.5 LSB or less | 0.050 to 0.170 LSB (worst ss_cold_rhigh, seed 25) | all four | schematic, extracted array |
+| inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.045 to 0.246 LSB (worst ss_cold_rhigh, seed 20) | all four | schematic, extracted array |
 | weight_error, the array's own row | 0.25 LSB or less (the project's) | 0.117 LSB, worst of 30 seeds | all four | extracted array |
-| model_inl, model against transistors, endpoint INL code by code | 0.2 LSB or less | 0.0011 to 0.0014 LSB over 30 seeds | ss_cold | model from schematic blocks and extracted array |
-| sfdr (stretch), model, 4096-sample 2.29 MHz sine | 56 dBc or more | 66.4 dBc, worst of 30 seeds | ss_cold | model from schematic blocks and extracted array |
+| model_inl, model against transistors, endpoint INL code by code | 0.2 LSB or less | 0.0009 to 0.0018 LSB over 30 seeds | ss_cold | model from schematic blocks and extracted array |
+| sfdr (stretch), model, 4096-sample 2.29 MHz sine | 56 dBc or more | 64.8 dBc, worst of 30 seeds | ss_cold | model from schematic blocks and extracted array |
 | logic_bench, decoder and model in Icarus | 0 failures | 0 of 16119 checks | none | decoder RTL and model |
 | logic_reset, unknown outputs after PD | 0 | 0 | none | decoder RTL and model |
 | flow_route, routing and DRC violations | 0 | 0 | the flow's slow and fast corners | routed decoder |
 | flow_setup, flow_hold, slack with a 5 % derate | 0 ns or more | 20.77 ns setup, 0.236 ns hold | the flow's slow and fast corners | routed decoder |
 
-The decoder's routed gate netlist draws 1.83 uA of the standby figure and about 5 uW of the power figure. FB sits within 2.03 mV
-of VREF on every seed at every corner, and the full-scale current spans 0.90 to 1.23 mA, which is the resistor's
-spread. The function bench also prints the figures that show the switching scheme at work:
+The project's own rows, in signoff/stadac.toml:
 
-| corner | worst switch-gate crossing | worst common-node excursion | source Vsd less Vdsat | crossing skew | LSB (differential) |
-|---|---|---|---|---|---|
-| tt | 0.289 V | 0.117 V | 0.205 V | 32 ps | 3.92 mV |
-| ss_cold | 0.133 V | 0.123 V | 0.177 V | 54 ps | 4.75 mV |
-| ss_cold_rhigh | 0.133 V | 0.145 V | 0.158 V | 51 ps | 3.56 mV |
-| ff_hot | 0.446 V | 0.167 V | 0.252 V | 59 ps | 4.43 mV |
+| row | target | figure | corners |
+|---|---|---|---|
+| sine_target, the sine row's run | 60 dBc or more | 62.7 dBc | tt |
+| switch_margin, on switch's Vsd less Vdsat at code 255 | 0 V or more | 0.030 V (ff_hot) to 0.271 V | all four |
+| switch_sum, least sum of a cell's switch currents through a transition | 0.9 or more | 0.09 (ff_hot) to 0.18, pending | all four |
+| cnode_excursion, common node through a transition | 0.05 V or less | 0.100 to 0.159 V (ss_cold_rhigh), pending | all four |
+| loop_pm_target | 60 deg or more | 78.1 to 84.3 deg (worst ss_cold) | all four |
+| wakeup_target | 2 us or less | 1.81 us at worst (ss_cold_rhigh) | all four |
+| wakeup_overshoot | 10 % or less | 8.7 % at worst (ss_cold) | all four |
+| model_inl_nominal, the planted fault's short row | 0.2 LSB or less | 0.0010 LSB | ss_cold |
 
-Wake-up overshoots its final current by 6.8 % at most (ss_cold), and the loop's unity-gain frequency is 4.8 to
-5.7 MHz.
+The decoder's routed gate netlist draws 1.83 uA of the standby figure and about 5 uW of the power figure. The
+switch on-level loop adds about 0.2 mW. The function bench also prints the figures that show the switching
+scheme at work:
 
-Outside CI, once (recorded in doc/ under "Closing runs over corners", on the same circuits):
+| corner | gate crossing | common-node excursion | least switch-current sum | on switch Vsd less Vdsat | array margin | crossing skew | LSB (differential) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.544 V | 0.122 V | 0.14 (cell 19) | 0.145 V | 0.404 V | 40 ps | 3.92 mV |
+| ss_cold | 0.296 V | 0.150 V | 0.18 (cell 14) | 0.103 V | 0.206 V | 61 ps | 4.75 mV |
+| ss_cold_rhigh | 0.315 V | 0.159 V | 0.16 (cell 0) | 0.271 V | 0.280 V | 70 ps | 3.56 mV |
+| ff_hot | 0.825 V | 0.100 V | 0.09 (cell 19) | 0.030 V | 0.465 V | 98 ps | 4.43 mV |
 
-- `make crossings`: every row above that these benches give holds at the six crossings of process, supply,
-  temperature and passives. The lowest phase margin, 69.6 deg, is at ff, 1.98 V, -40 C with the resistors high.
-- `make corners CORNER=ss VDD=1.62 T=-40`: SFDR 60.9 dBc.
-- The sine at ss, 1.62 V, 85 C gave 54.2 dBc, which no row binds (the sine row is at tt). The third harmonic comes
-  from the transitions, not from the settled samples, and is open in the design review.
-- `make pdphase`: PD falling and rising at eight phases of the clock at tt and ss_cold gave no runt clock pulse
-  and no wrong code, and settled within 1.10 us.
+Wake-up overshoots its final current by 8.7 % at most (ss_cold).
 
-The `.ci/run` of commit 2c003f4 took 107 minutes on 8 cores and its sign-off runs 419.4 CPU minutes, far over
-CI's aims (30 minutes and 150 CPU minutes), which the pending list says. The model bench and the planted fault
-that reruns its 30 seeds took 166 of those CPU minutes. The bench has since been cut to one ngspice run a seed. Its 30
-seeds then took 45 CPU minutes in `make model` in place of 77, with the same worst figures (design note "Model
-bench"), which no CI run has measured yet.
-`make typ` takes about 24 CPU minutes (1427 s in a run of its own, 1555 s in that CI run with eight runs beside it).
+Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 
-The plots in doc/ were drawn from that run's folders by doc/plots.py, which names the run in each title:
+- `make sines`: on this circuit the runs at ss_cold, ss_cold_rhigh and ff_hot were stopped by the bench's 60-minute time-out, with the CI run beside them, and gave no figure; the sine at ff_hot on the on-level without the decoupled bias lines gave 62.6 dBc (note on dynamic linearity). The crossings and the three tt seeds have not been run on this circuit.
+- `make crossings`, `make pdphase` and `make corners CORNER=ss VDD=1.62 T=-40` were last run on commit 44df053,
+  before the switch on-level; their figures are in the record of the closing runs. On this circuit the loop was
+  rerun at ss_hot_rlow and ff_low_hot_rlow (76.0 and 77.7 deg, before the error pair was narrowed).
+
+The sine figure above is from the CI run of commit 64abec1, the same circuit but for the error pair of the on-level loop (see below). In the CI run of commit 364f39e the sine ran past its 60-minute time-out, because three more sines ran beside it by hand, so that run ended in SIGNOFF FAIL on sine_typ and sine_target alone; the sine's time-out is now 90 minutes, with the measured times beside it in signoff/stadac.toml. That run took 66 min 20 s and 345.1 CPU minutes on 8 cores, and the one of 64abec1 63 min 12 s and 449.6, 228 of them in the static bench, whose sweep restarted at nearly every MSB code at ff_hot until the error pair was narrowed (design review S8). Both are over CI's aims (30 minutes and 150 CPU minutes), which the pending list says.
+
+The plots in doc/ were drawn from the folders of the CI run of commit 2c003f4 by doc/plots.py, which names the run in each title:
 linearity.png from every static seed at ss_cold, spectrum.png from the sine at tt above the model's sine of the
 seed with the least SFDR at ss_cold, wakeup.png from the slowest wake-up and loop.png from the least phase margin.
 

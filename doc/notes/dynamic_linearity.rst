@@ -103,7 +103,9 @@ Bias lines
 VBP carries 30 pF and VCASC 7.5 pF of pfet_01v8_lvt MOS capacitor to AVDD, each behind an nfet that opens in
 power-down, so a capacitor keeps its charge over a short power-down and the lines park at AVDD as before (design
 review P4). A weak pfet drains a floating plate toward AVDD over some microseconds, because the switch's junction
-would otherwise leak it toward VSS, which would pull VBP low and give an overshoot at release. The cascode diode
+would otherwise leak it toward VSS, which would pull VBP low and give an overshoot at release. The drain pfets are
+W/L 0.42/8: at L = 20 a hand run of the bias blocks at ss_cold stopped in ngspice's BSIM4 parameter check
+(Pclm negative for that bin), though the sign-off runs with L = 20 did not. The cascode diode
 runs at a sixth more current. Doubling the amplifier's output stage with the capacitor kept the loop's
 unity-gain frequency (5.5 MHz) but cost 128 uA, and without it the phase margin is still 76 to 85 deg at the four
 corners and the two hot crossings, with wake-up at ss_cold_rhigh 1.81 us, so the stage was left as it was.

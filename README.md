@@ -87,7 +87,7 @@ The project's own rows, in signoff/stadac.toml:
 | model_inl_nominal, the planted fault's short row | 0.2 LSB or less | 0.0010 LSB | ss_cold |
 
 The decoder's routed gate netlist draws 1.83 uA of the standby figure and about 5 uW of the power figure. The
-switch on-level loop adds about 0.2 mW. The function bench also prints the figures that show the switching
+on-level loop and the bias lines' changes together took the power figure from 2.29 to 2.51 mW. The function bench also prints the figures that show the switching
 scheme at work:
 
 | corner | gate crossing | common-node excursion | least switch-current sum | on switch Vsd less Vdsat | array margin | crossing skew | LSB (differential) |

@@ -1,13 +1,64 @@
 Closing runs over corners
 =========================
 
-These runs were made once, outside CI, before the corners counted as closed. Each is named by the command that
-made it, on commit 44df053, and each holds the schematic of every block with the extracted array (the layout of
-``layout/stadac_array.py``, capacitance extracted by the sign-off tool). The sign-off tool prints "met on the
-schematic" for them because only the array is drawn. The figures are copied from what each run printed.
+These runs are made once for a circuit, outside CI, before its corners count as closed. Each is named by the
+command that made it and the commit it ran on, and each holds the schematic of every block with the extracted
+array (the layout of ``layout/stadac_array.py``, capacitance extracted by the sign-off tool). The sign-off tool
+prints "met on the schematic" for them because only the array is drawn. The figures are copied from what each run
+printed. The first part holds the runs of today's circuit, with the driver's on-level and the decoupled bias lines
+(the note on dynamic linearity); the second the runs of commit 44df053, before those changes, kept for the cases
+that they found.
+
+Dynamic-linearity circuit, commit 8820582
+-----------------------------------------
+
+Sine at every corner
+~~~~~~~~~~~~~~~~~~~~
+
+``make sines JOBS=8`` runs the 512-sample sine bench (2.29 MHz, full scale, 20 MS/s) at the corners of the rows
+``sine_corners`` and ``sine_seeds`` of signoff/extra/closing.toml: ss_cold, ss_cold_rhigh and ff_hot, the six
+crossings above, on the nominal device, and tt on mismatch seeds 1 to 3. Run on commit 8820582 on 8 cores, its first eight runs
+side by side with nothing else, and its last five beside ``make crossings JOBS=3`` and then ``make pdphase JOBS=3``
+(never more than eight runs at once), it printed:
+
+================= ======= ===============
+corner            device  SFDR
+================= ======= ===============
+tt                nominal 62.69 dBc
+tt                seeds   62.43 to 62.80 dBc (seed 3 lowest, sigma 0.20 dB)
+ss_cold           nominal 61.49 dBc
+ss_cold_rhigh     nominal 61.79 dBc
+ff_hot            nominal 62.76 dBc
+ss_hot_rlow       nominal 60.74 dBc
+ss_hot_rhigh      nominal 61.33 dBc
+ff_low_hot_rlow   nominal 59.95 dBc
+ff_low_hot_rhigh  nominal 60.47 dBc
+ff_cold_rlow      nominal 63.03 dBc
+ff_cold_rhigh     nominal 63.03 dBc
+================= ======= ===============
+
+and ``row sine_corners, met on the schematic: 59.9544 dBc (at least 58) at ff_low_hot_rlow`` and ``row sine_seeds,
+met on the schematic: 62.4302 dBc (at least 58) at tt sample 3``. So the project's 58 dBc holds at all 13 runs,
+with 1.95 dB to spare at the worst, ff at 1.62 V and 85 C with the resistors low. Before the on-level and the
+decoupled bias lines the same crossings of ss gave 54.1 to 54.6 dBc (below), and ff_hot 51.7 dBc (the note on
+dynamic linearity). The record's ideal 8-bit figure is 62.6 dBc, so at tt, ff_hot and ff_cold the transitions no
+longer show in SFDR. The tt seeds move SFDR by 0.37 dB, near the 0.4 dB that mismatch gave at ss_hot_rlow before.
+
+The same commit's sines at the first eight corners were run once before in an earlier session, whose folders were
+lost when the machine restarted; they printed the same figures to the second decimal.
+
+Each run took 27 to 29 minutes of wall time with eight runs side by side (about as many CPU minutes: ngspice is
+single-threaded and each run had a core), except the two at ff_cold, which took 40 and 41 minutes. The whole target took 69 minutes of wall time and about 400 CPU minutes.
+
+CROSSINGS_SECTION
+
+PDPHASE_SECTION
+
+Before the switch on-level, commit 44df053
+------------------------------------------
 
 Crossings of the specification's ranges
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings JOBS=4`` runs loop, static, function, wakeup and startup at the crossings that the
 specification's ranges allow, with the passives against the transistors, each with its nominal device and with
@@ -110,7 +161,7 @@ The static sweep took 19 to 96 s a seed (wall time, each run on a core of its ow
 72 codes a seed (from the gmin stepping lines of the logs).
 
 Sine at corners
----------------
+~~~~~~~~~~~~~~~
 
 ``make corners CORNER=ss VDD=1.62 T=-40`` (the sine bench at ss_cold, nominal device) printed
 
@@ -165,7 +216,7 @@ The next work on the sine starts from these two runs: a bias line that recovers 
 the transitions' own level dependence.
 
 Power-down at eight phases of the clock
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make pdphase JOBS=2`` runs the pdphase bench at tt and ss_cold, with PD falling at 0.3 us and rising 3.5 us
 later, both moved by 0 to 43.75 ns in steps of 6.25 ns against the 50 ns clock. The codes change every period.

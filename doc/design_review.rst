@@ -184,7 +184,8 @@ findings follow, with the plan's under P.
      - The transistor sine ran at tt on the nominal device only.
      - serious
      - ``make sines`` runs the sine at the other corners, at the crossings and on seeds 1 to 3 at tt, against a
-       58 dBc target of the project's, and doc/ records it.
+       58 dBc target of the project's. On commit 8820582 it gave 59.95 dBc at worst (ff, 1.62 V, 85 C, resistors
+       low) and 62.43 to 62.80 dBc on the tt seeds.
      - ``sine_corners`` and ``sine_seeds`` of signoff/extra/closing.toml, in the record of the closing runs.
    * - R22
      - The function bench read the source margin on the reference cell's first unit, whose drain sits at FB.
@@ -270,8 +271,9 @@ We found more while this work was done:
        at ss_hot, so it comes from the transitions.
      - serious
      - The on switch was in triode near the top of the swing (R19). With the switch on-level the sine at tt and
-       ff_hot gave 62.7 and 62.6 dBc, at the record's ideal figure (see the note on dynamic linearity).
-     - ``sine`` and ``sine_target`` at tt in CI; ``make sines``.
+       ff_hot gave 62.7 and 62.6 dBc, at the record's ideal figure (see the note on dynamic linearity), and
+       ``make sines`` on commit 8820582 gave 60.74 and 61.33 dBc at the ss crossings and 59.95 dBc at worst.
+     - ``sine`` and ``sine_target`` at tt in CI; ``make sines``, in the record of the closing runs.
    * - S6
      - The plan budgets VBP at about 0.1 mV for 0.02 LSB, but at 0.8 % of the current a mV 0.02 LSB is 0.01 mV, so
        0.1 mV is about 0.2 LSB.

@@ -91,6 +91,26 @@ the error pair narrowed from W/L 40/1 to 2/1 (out of weak inversion, so it stays
 slow: the function bench at tt took 524 to 533 s of run time on the landed circuit, on this one, with the narrow
 pair and without the VL capacitor, four runs side by side.
 
+The CI run of commit 364f39e still showed the static bench at about 154 minutes of run time, but eight sines ran
+beside it, so that figure measured the load. Newton iterations do not depend on the load, so we counted them:
+``signoff sim signoff/stadac.toml static --corner C --samples 2 -j 1`` on commit 8820582 and on the landed commit
+5c5bdf0 (extracted array, seeds 1 and 2, ``Total iterations`` of each run's log):
+
+==============  ====================  ====================
+corner          landed, seeds 1 / 2   8820582, seeds 1 / 2
+==============  ====================  ====================
+tt              6116 / 5956           5536 / 5530
+ss_cold         6266 / 5994           6140 / 6005
+ss_cold_rhigh   6745 / 7408           5775 / 5941
+ff_hot          7818 / 7061           8919 / 8398
+sum             53364                 52244
+==============  ====================  ====================
+
+So the sweep does as much work as the landed one, 16 % more at ff_hot and less elsewhere, and each pair of seeds
+took about the same CPU time on both commits, run one after the other at tt (1 min 46 s on 8820582 and 1 min
+50 s on 5c5bdf0, with the eight sines of ``make sines`` beside them). The static bench's CPU time is the fresh-clone CI's to measure, with nothing beside
+it.
+
 The 512-sample sine with the on-level and the VL capacitor alone, before the bias lines were decoupled
 (``signoff sim signoff/stadac.toml sine --corner tt,ff_hot``, extracted array, nominal device), gave 62.73 dBc at
 tt and 62.57 dBc at ff_hot, against 56.86 and 51.7 dBc before and the record's ideal 62.6 dBc. So the on switch
@@ -152,6 +172,8 @@ narrow error pair, gave the function bench's figures of the README at the four c
 switch-current sum is 0.09 to 0.18 and the common node moves 0.100 to 0.159 V. Phase margin is 78.1 deg or more,
 wake-up 1.81 us at worst with 8.7 % overshoot at worst, standby 2.21 uA and power 2.51 mW. Its sine ran past
 the bench's 60-minute time-out because three sines at ss_cold, ss_cold_rhigh and ff_hot ran beside it by hand,
-and those three were stopped by the same time-out, so the sine on the final circuit has no figure yet beyond
-tt of 64abec1 and ff_hot of the hand run above (62.57 dBc). The crossings and the three seeds at tt of
-``make sines`` have not been run on this circuit.
+and those three were stopped by the same time-out. ``make sines JOBS=8`` on commit 8820582 (extracted array; the
+record of the closing runs has each figure) then gave SFDR 59.95 dBc at worst, at ff with 1.62 V and 85 C and the
+resistors low, 61.49 dBc at ss_cold, 61.79 dBc at ss_cold_rhigh, 62.76 dBc at ff_hot, 60.74 and 61.33 dBc at the
+ss crossings that gave 54.1 to 54.6 dBc before, and 62.43 to 62.80 dBc on seeds 1 to 3 at tt: the project's
+58 dBc holds at all 13 runs.

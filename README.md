@@ -101,7 +101,7 @@ Wake-up overshoots its final current by 8.7 % at most (ss_cold).
 
 Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 
-- `make sines`: on this circuit the runs at ss_cold, ss_cold_rhigh and ff_hot were stopped by the bench's 60-minute time-out, with the CI run beside them, and gave no figure; the sine at ff_hot on the on-level without the decoupled bias lines gave 62.6 dBc (note on dynamic linearity). The crossings and the three tt seeds have not been run on this circuit.
+- `make sines` (commit 8820582, 13 runs, 69 minutes on 8 cores): SFDR 59.95 dBc at worst (ff, 1.62 V, 85 C, resistors low), 61.49 dBc at ss_cold, 61.79 dBc at ss_cold_rhigh, 62.76 dBc at ff_hot, 60.74 to 63.03 dBc at the crossings and 62.43 to 62.80 dBc on seeds 1 to 3 at tt, against the project's 58 dBc.
 - `make crossings`, `make pdphase` and `make corners CORNER=ss VDD=1.62 T=-40` were last run on commit 44df053,
   before the switch on-level; their figures are in the record of the closing runs. On this circuit the loop was
   rerun at ss_hot_rlow and ff_low_hot_rlow (76.0 and 77.7 deg, before the error pair was narrowed).

@@ -50,9 +50,125 @@ lost when the machine restarted; they printed the same figures to the second dec
 Each run took 27 to 29 minutes of wall time with eight runs side by side (about as many CPU minutes: ngspice is
 single-threaded and each run had a core), except the two at ff_cold, which took 40 and 41 minutes. The whole target took 69 minutes of wall time and about 400 CPU minutes.
 
-CROSSINGS_SECTION
+Crossings of the specification's ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-PDPHASE_SECTION
+``make crossings JOBS=3`` on commit 8820582 runs loop, static, function, wakeup and startup at the six crossings of
+the earlier section (ss and ff at 1.62 V and 85 C, ff at 1.98 V and -40 C, each with the resistors and capacitors
+low and high), each on its nominal device and on mismatch seeds 1 and 2 (the static sweep on the seeds alone). Over
+the six crossings, the nominal device and both seeds:
+
+================== ============== ============================= =================================
+row                limit          figure                        worst case
+================== ============== ============================= =================================
+dnl                0.5 LSB        0.073 to 0.126 LSB (seeds)    ff_cold_rhigh, seed 1
+inl                1.0 LSB        0.045 to 0.126 LSB (seeds)    ff_cold_rhigh, seed 1
+function           1 LSB          0.069 to 0.127 LSB            ss_hot_rhigh, seed 1
+wakeup             3 us           0.80 to 1.63 us               ss_hot_rhigh, seed 1
+startup            3 us           0.41 to 0.86 us               ff_cold_rhigh, seed 1
+loop_pm            50 deg         72.3 to 87.0 deg              ff_cold_rhigh, nominal
+loop_pm_target     60 deg         as loop_pm                    ff_cold_rhigh, nominal
+wakeup_target      2 us           as wakeup                     ss_hot_rhigh, seed 1
+wakeup_overshoot   10 %           0 to 8.5 %                    ff_cold_rlow, seed 2
+switch_margin      0 V            -0.014 to 0.266 V             ff_low_hot_rlow, seed 2
+================== ============== ============================= =================================
+
+So the specification's rows, the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold at every crossing.
+The lowest phase margin is still at ff_cold_rhigh, 72.3 deg against 69.6 deg on commit 44df053. The switch margin
+does not: at ff with 1.62 V and 85 C and the resistors low the on switch keeps 0.015 V of Vsd over Vdsat on the
+nominal device and -0.014 to 0.038 V on the seeds, and at ss with the same supply and temperature 0.006 to
+0.055 V. Those two crossings carry the largest full scale at the lowest supply (1.13 to 1.14 mA, so the output's
+top is near 0.57 V), and the replica that sets the on-level holds the common node at 1.875 x VREF whatever the full
+scale. The sine at those crossings gave 59.95 and 60.74 dBc, the two lowest of ``make sines``, still over the
+project's 58 dBc. The pending list holds the case.
+
+By corner, nominal device first and then the range over seeds 1 and 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin, UGF
+     - wake-up, overshoot, VBP slew
+     - start-up
+     - settled error, skew
+     - switch margin, array margin
+     - DNL, INL (seeds)
+   * - ss_hot_rlow
+     - 76.3 deg, 2.44 MHz; 76.3 to 76.4 deg
+     - 1.00 us, 6.4 %, 3.16 V/us; 0.94 to 1.00 us
+     - 0.49 us; 0.41 to 0.48 us
+     - 0.110 LSB, 124 ps; 0.087 to 0.113 LSB, 120 to 207 ps
+     - 0.036 V, 0.126 V; 0.006 to 0.055 V, 0.110 to 0.127 V
+     - 0.073 to 0.090, 0.045 to 0.088 LSB
+   * - ss_hot_rhigh
+     - 86.2 deg, 2.33 MHz; 86.5 to 86.6 deg
+     - 1.61 us, 2.3 %, 2.08 V/us; 1.63 us
+     - 0.83 us; 0.84 to 0.85 us
+     - 0.125 LSB, 131 ps; 0.100 to 0.127 LSB, 126 to 217 ps
+     - 0.206 V, 0.211 V; 0.174 to 0.224 V, 0.193 to 0.213 V
+     - 0.083 to 0.102, 0.051 to 0.102 LSB
+   * - ff_low_hot_rlow
+     - 78.0 deg, 2.69 MHz; 78.0 to 78.1 deg
+     - 0.93 us, 0.0 %, 3.32 V/us; 0.94 us
+     - 0.47 us; 0.48 to 0.49 us
+     - 0.074 LSB, 228 ps; 0.069 to 0.074 LSB, 170 to 303 ps
+     - 0.015 V, 0.115 V; -0.014 to 0.038 V, 0.099 to 0.119 V
+     - 0.074 to 0.091, 0.046 to 0.089 LSB
+   * - ff_low_hot_rhigh
+     - 86.3 deg, 2.71 MHz; 86.6 to 87.0 deg
+     - 1.56 us, 0.0 %, 2.19 V/us; 1.57 to 1.58 us
+     - 0.84 us; 0.85 us
+     - 0.088 LSB, 286 ps; 0.081 LSB, 208 to 365 ps
+     - 0.187 V, 0.198 V; 0.156 to 0.211 V, 0.181 to 0.203 V
+     - 0.084 to 0.104, 0.052 to 0.104 LSB
+   * - ff_cold_rlow
+     - 73.6 deg, 6.84 MHz; 74.0 to 74.8 deg
+     - 0.80 us, 8.4 %, 4.74 V/us; 0.80 us
+     - 0.52 us; 0.52 to 0.53 us
+     - 0.089 LSB, 47 ps; 0.090 to 0.091 LSB, 39 to 64 ps
+     - 0.068 V, 0.596 V; 0.038 to 0.091 V, 0.580 to 0.602 V
+     - 0.089 to 0.110, 0.054 to 0.110 LSB
+   * - ff_cold_rhigh
+     - 72.3 deg, 7.28 MHz; 72.9 to 74.3 deg
+     - 1.32 us, 4.2 %, 3.01 V/us; 1.32 us
+     - 0.84 us; 0.85 to 0.86 us
+     - 0.118 LSB, 49 ps; 0.114 to 0.119 LSB, 38 to 67 ps
+     - 0.241 V, 0.662 V; 0.210 to 0.266 V, 0.644 to 0.668 V
+     - 0.102 to 0.126, 0.062 to 0.126 LSB
+
+The function bench's other figures: the common node moves 0.089 to 0.162 V (worst ff_cold_rhigh), the least
+switch-current sum is 0.04 to 0.34 (0.04 to 0.06 at ff_cold), FB sits within
+1.31 mV of VREF in every static run, and the full scale spans 0.84 to 1.20 mA, the resistor's corners.
+
+The crossing skew grew at ff with 1.62 V and 85 C: 228 and 286 ps on the nominal device and 170 to 365 ps on the
+seeds, against 79 to 105 ps on commit 44df053 and the plan's 100 ps; at the ss crossings it is 120 to 217 ps, at
+ff_cold 38 to 67 ps. The cause was not looked for in this work. The bench does not print which cell crosses last,
+so this run does not say whether the skew sits on the small cells, where S4 found it weighs little, or on the large
+ones. The sines at those crossings meet 58 dBc; the design review lists the case.
+
+Run times: the 84 runs took 83 minutes of wall time with three side by side, beside the last five sines and
+then ``make pdphase``, and 243 minutes of run time in all (from each run's files): a function run 5.2 to 7.3
+minutes, a wake-up run 3.0 to 4.4, a start-up run 2.2 to 4.3, a static seed 0.4 to 2.0 and a loop run 0.1.
+``make crossings`` ends in an error because switch_sum and cnode_excursion miss at every crossing, as at the four
+corners; the pending list holds both.
+
+Power-down at eight phases of the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pdphase JOBS=3`` on commit 8820582 (the bench as in the section of commit 44df053 below) printed, over the
+eight phases:
+
+=========== ================ =========== ================ ====================
+corner      shortest pulse   wrong codes first code out   settled within 0.5 LSB
+=========== ================ =========== ================ ====================
+tt          24.97 ns         0           3 or 4 periods   0.96 to 1.01 us
+ss_cold     24.94 ns         0           3 or 4 periods   1.09 to 1.13 us
+=========== ================ =========== ================ ====================
+
+So at all 16 runs the gated clock gave no runt pulse and every code after release and in power-down was right,
+as on commit 44df053; the output settles 0.02 to 0.03 us later than there, inside the wakeup row's 3 us. The 16
+runs took 33 minutes of wall time with three side by side, about 5 CPU minutes each.
 
 Before the switch on-level, commit 44df053
 ------------------------------------------
@@ -212,6 +328,7 @@ only, never part of the product:
 - IOUTP and IOUTN held at 0.285 V by voltage sources in place of the 500 Ohm and 2 pF loads, the output taken as
   500 Ohm times each source's current, to remove the output level from the switches' drains. This run was stopped
   unfinished after 75 CPU minutes, so it gave no figure.
+
 The next work on the sine starts from these two runs: a bias line that recovers faster, or is kicked less, and then
 the transitions' own level dependence.
 

@@ -296,6 +296,23 @@ We found more while this work was done:
        VL held by a source the same seed took 7558, so the loop alone had caused the restarts (see the note on
        dynamic linearity).
      - ``static`` at every corner, with its CPU time printed by ``.ci/run``.
+   * - S9
+     - At ff and ss with 1.62 V and 85 C and the resistors low, the on switch is at the edge of saturation at full
+       scale: 0.015 V of Vsd over Vdsat at ff on the nominal device, -0.014 V on seed 2, and 0.006 V on seed 2 at
+       ss. The full scale is largest there at the lowest supply, and the replica holds the common node at
+       1.875 x VREF whatever the full scale.
+     - minor
+     - Open. The sines at those crossings gave 59.95 and 60.74 dBc, over the project's 58 dBc, and the static rows
+       hold there. A level that follows the output's top would need the cascode's margin at ss_cold kept (P7).
+     - ``make crossings`` and ``make sines``, in the record of the closing runs; ``crossing_margins`` in
+       signoff/pending.
+   * - S10
+     - At ff with 1.62 V and 85 C the crossing skew is 170 to 365 ps, against the plan's 100 ps and 79 to 105 ps
+       on commit 44df053.
+     - minor
+     - Open; the cause has not been looked for. The sines there gave 59.95 and 60.47 dBc, over 58 dBc.
+     - ``make crossings`` and ``make sines``, in the record of the closing runs; ``crossing_margins`` in
+       signoff/pending.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
 ``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's

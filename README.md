@@ -102,9 +102,9 @@ Wake-up overshoots its final current by 8.7 % at most (ss_cold).
 Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 
 - `make sines` (commit 8820582, 13 runs, 69 minutes on 8 cores): SFDR 59.95 dBc at worst (ff, 1.62 V, 85 C, resistors low), 61.49 dBc at ss_cold, 61.79 dBc at ss_cold_rhigh, 62.76 dBc at ff_hot, 60.74 to 63.03 dBc at the crossings and 62.43 to 62.80 dBc on seeds 1 to 3 at tt, against the project's 58 dBc.
-- `make crossings`, `make pdphase` and `make corners CORNER=ss VDD=1.62 T=-40` were last run on commit 44df053,
-  before the switch on-level; their figures are in the record of the closing runs. On this circuit the loop was
-  rerun at ss_hot_rlow and ff_low_hot_rlow (76.0 and 77.7 deg, before the error pair was narrowed).
+- `make crossings` (commit 8820582, six crossings, nominal device and seeds 1 and 2): every specification row met; phase margin 72.3 deg or more, wake-up 1.63 us at worst with 8.5 % overshoot at worst, so the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold there too. The on switch's margin at full scale falls to 0.015 V on the nominal device and -0.014 V on seed 2 at ff, 1.62 V, 85 C with the resistors low, and the crossing skew reaches 365 ps there; both are on the pending list (design review S9, S10).
+- `make pdphase` (commit 8820582): no runt clock pulse and no wrong code at eight phases of PD against the clock, at tt and ss_cold; settled within 0.5 LSB 0.96 to 1.13 us after PD falls.
+- `make corners CORNER=ss VDD=1.62 T=-40` was last run on commit 44df053, before the switch on-level.
 
 The sine figure above is from the CI run of commit 64abec1, the same circuit but for the error pair of the on-level loop (see below). In the CI run of commit 364f39e the sine ran past its 60-minute time-out, because three more sines ran beside it by hand, so that run ended in SIGNOFF FAIL on sine_typ and sine_target alone; the sine's time-out is now 90 minutes, with the measured times beside it in signoff/stadac.toml. That run took 66 min 20 s and 345.1 CPU minutes on 8 cores, and the one of 64abec1 63 min 12 s and 449.6, 228 of them in the static bench, whose sweep restarted at nearly every MSB code at ff_hot until the error pair was narrowed (design review S8). Both are over CI's aims (30 minutes and 150 CPU minutes), which the pending list says.
 

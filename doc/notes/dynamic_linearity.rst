@@ -109,7 +109,8 @@ sum             53364                 52244
 So the sweep does as much work as the landed one, 16 % more at ff_hot and less elsewhere, and each pair of seeds
 took about the same CPU time on both commits, run one after the other at tt (1 min 46 s on 8820582 and 1 min
 50 s on 5c5bdf0, with the eight sines of ``make sines`` beside them). The static bench's CPU time is the fresh-clone CI's to measure, with nothing beside
-it.
+it: in the run of commit 4e64945 (8 cores, alone) its 120 seeds took 43.6 minutes of run time, against 41.4 CPU
+minutes for commit 612b922, 5 % more, and the whole sign-off 157.7 CPU minutes against 197.2.
 
 The 512-sample sine with the on-level and the VL capacitor alone, before the bias lines were decoupled
 (``signoff sim signoff/stadac.toml sine --corner tt,ff_hot``, extracted array, nominal device), gave 62.73 dBc at

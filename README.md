@@ -48,9 +48,9 @@ line in power-down, so they keep their charge.
 
 ## Results
 
-The figures below come from the fresh-clone `.ci/run` of commit 364f39e (`signoff run` on both configurations,
-SIGNOFF PASS for the array; the macro's rows as listed, see below for the sine), unless another run is named. doc/datasheet.md and the plots were last written from
-the CI run of commit 2c003f4, before this circuit, and wait for a run whose sine finishes. Every block is simulated from its schematic except the unit array, which is the extracted layout
+The figures below come from the fresh-clone `.ci/run` of commit 4e64945 on 8 cores, run alone (`signoff run` on both configurations:
+SIGNOFF PASS for the array, and for the macro every row met but switch_sum and cnode_excursion, which stand open on the pending list), unless another run is named. doc/datasheet.md and the plots were written from
+the same run. The circuit is that of commit 8820582. Every block is simulated from its schematic except the unit array, which is the extracted layout
 (capacitance only), in ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four
 corners.
 
@@ -106,9 +106,9 @@ Outside CI (recorded in doc/ under "Closing runs over corners" and in the note o
 - `make pdphase` (commit 8820582): no runt clock pulse and no wrong code at eight phases of PD against the clock, at tt and ss_cold; settled within 0.5 LSB 0.96 to 1.13 us after PD falls.
 - `make corners CORNER=ss VDD=1.62 T=-40` was last run on commit 44df053, before the switch on-level.
 
-The sine figure above is from the CI run of commit 64abec1, the same circuit but for the error pair of the on-level loop (see below). In the CI run of commit 364f39e the sine ran past its 60-minute time-out, because three more sines ran beside it by hand, so that run ended in SIGNOFF FAIL on sine_typ and sine_target alone; the sine's time-out is now 90 minutes, with the measured times beside it in signoff/stadac.toml. That run took 66 min 20 s and 345.1 CPU minutes on 8 cores, and the one of 64abec1 63 min 12 s and 449.6, 228 of them in the static bench, whose sweep restarted at nearly every MSB code at ff_hot until the error pair was narrowed (design review S8). Both are over CI's aims (30 minutes and 150 CPU minutes), which the pending list says.
+That CI run took 28 min 44 s and 157.7 CPU minutes of sign-off runs on 8 cores, against CI's aims of 30 minutes and 150 CPU minutes. By bench, in minutes of run time from each run's files (each run on a core of its own): static 43.6 (120 seeds), sine 26.3, function 25.8, model 23.8 (31 runs), wakeup 15.9, startup 14.0, power 2.6, standby 1.4, flow 0.9, planted faults 0.8, loop 0.3 and the array's rows 3.3. The CI run of commit 364f39e took 66 min 20 s and 345.1 CPU minutes, with three sines run beside it by hand, and that of 64abec1 449.6 CPU minutes, 228 of them in the static bench, whose sweep restarted at nearly every MSB code at ff_hot until the on-level loop's error pair was narrowed (design review S8). The sine's time-out is 90 minutes, with the measured times beside it in signoff/stadac.toml.
 
-The plots in doc/ were drawn from the folders of the CI run of commit 2c003f4 by doc/plots.py, which names the run in each title:
+The plots in doc/ were drawn from the folders of the CI run of commit 4e64945 by doc/plots.py, which names the run in each title:
 linearity.png from every static seed at ss_cold, spectrum.png from the sine at tt above the model's sine of the
 seed with the least SFDR at ss_cold, wakeup.png from the slowest wake-up and loop.png from the least phase margin.
 

@@ -40,9 +40,9 @@ ff_cold_rhigh     nominal 63.03 dBc
 and ``row sine_corners, met on the schematic: 59.9544 dBc (at least 58) at ff_low_hot_rlow`` and ``row sine_seeds,
 met on the schematic: 62.4302 dBc (at least 58) at tt sample 3``. So the project's 58 dBc holds at all 13 runs,
 with 1.95 dB to spare at the worst, ff at 1.62 V and 85 C with the resistors low. Before the on-level and the
-decoupled bias lines the same crossings of ss gave 54.1 to 54.6 dBc (below), and ff_hot 51.7 dBc (the note on
-dynamic linearity). The record's ideal 8-bit figure is 62.6 dBc, so at tt, ff_hot and ff_cold the transitions no
-longer show in SFDR. The tt seeds move SFDR by 0.37 dB, near the 0.4 dB that mismatch gave at ss_hot_rlow before.
+decoupled bias lines the ss crossing with the resistors low gave 54.1 to 54.6 dBc (below), and ff_hot 51.7 dBc
+(the note on dynamic linearity). At tt, ff_hot and ff_cold SFDR is at or above the record's ideal 8-bit figure,
+62.6 dBc. The tt seeds move SFDR by 0.37 dB, near the 0.4 dB that mismatch gave at ss_hot_rlow before.
 
 The same commit's sines at the first eight corners were run once before in an earlier session, whose folders were
 lost when the machine restarted; they printed the same figures to the second decimal.
@@ -77,7 +77,7 @@ So the specification's rows, the loop's 60 deg, the 2 us wake-up and the 10 % ov
 The lowest phase margin is still at ff_cold_rhigh, 72.3 deg against 69.6 deg on commit 44df053. The switch margin
 does not: at ff with 1.62 V and 85 C and the resistors low the on switch keeps 0.015 V of Vsd over Vdsat on the
 nominal device and -0.014 to 0.038 V on the seeds, and at ss with the same supply and temperature 0.006 to
-0.055 V. Those two crossings carry the largest full scale at the lowest supply (1.13 to 1.14 mA, so the output's
+0.055 V. Those two crossings carry the largest full scale at the lowest supply (1.12 to 1.14 mA, so the output's
 top is near 0.57 V), and the replica that sets the on-level holds the common node at 1.875 x VREF whatever the full
 scale. The sine at those crossings gave 59.95 and 60.74 dBc, the two lowest of ``make sines``, still over the
 project's 58 dBc. The pending list holds the case.

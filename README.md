@@ -49,7 +49,7 @@ line in power-down, so they keep their charge.
 ## Results
 
 The figures below come from the fresh-clone `.ci/run` of commit 4e64945 on 8 cores, run alone (`signoff run` on both configurations:
-SIGNOFF PASS for the array, and for the macro every row met but switch_sum and cnode_excursion, which stand open on the pending list), unless another run is named. doc/datasheet.md and the plots were written from
+SIGNOFF PASS for the array; SIGNOFF OPEN for the macro, every row met but switch_sum and cnode_excursion, which stand open on the pending list), unless another run is named. doc/datasheet.md and the plots were written from
 the same run. The circuit is that of commit 8820582. Every block is simulated from its schematic except the unit array, which is the extracted layout
 (capacitance only), in ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four
 corners.
@@ -102,7 +102,7 @@ Wake-up overshoots its final current by 8.7 % at most (ss_cold).
 Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 
 - `make sines` (commit 8820582, 13 runs, 69 minutes on 8 cores): SFDR 59.95 dBc at worst (ff, 1.62 V, 85 C, resistors low), 61.49 dBc at ss_cold, 61.79 dBc at ss_cold_rhigh, 62.76 dBc at ff_hot, 60.74 to 63.03 dBc at the crossings and 62.43 to 62.80 dBc on seeds 1 to 3 at tt, against the project's 58 dBc.
-- `make crossings` (commit 8820582, six crossings, nominal device and seeds 1 and 2): every specification row met; phase margin 72.3 deg or more, wake-up 1.63 us at worst with 8.5 % overshoot at worst, so the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold there too. The on switch's margin at full scale falls to 0.015 V on the nominal device and -0.014 V on seed 2 at ff, 1.62 V, 85 C with the resistors low, and the crossing skew reaches 365 ps there; both are on the pending list (design review S9, S10).
+- `make crossings` (commit 8820582, six crossings, nominal device and seeds 1 and 2): every specification row met; phase margin 72.3 deg or more, wake-up 1.63 us at worst with 8.5 % overshoot at worst, so the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold there too. The on switch's margin at full scale falls to 0.015 V on the nominal device and -0.014 V on seed 2 at ff, 1.62 V, 85 C with the resistors low, and the crossing skew at ff, 1.62 V, 85 C reaches 365 ps (resistors high); both are on the pending list (design review S9, S10).
 - `make pdphase` (commit 8820582): no runt clock pulse and no wrong code at eight phases of PD against the clock, at tt and ss_cold; settled within 0.5 LSB 0.96 to 1.13 us after PD falls.
 - `make corners CORNER=ss VDD=1.62 T=-40` was last run on commit 44df053, before the switch on-level.
 

@@ -3,7 +3,6 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 FLOW_CORES ?= 2
@@ -45,7 +44,7 @@ build/flow/stadac_decoder.v: $(FLOW_SOURCES)
 	PDK_ROOT=$(PDK_ROOT) NUM_CORES=$(FLOW_CORES) flow/run.sh build/flow
 
 build/flow/stadac_decoder.sp: build/flow/stadac_decoder.v flow/spice_netlist.py
-	$(PYTHON) -m flow.spice_netlist $< $(CELL_SPICE) $@ --spef build/flow/stadac_decoder.spef \
+	$(PYTHON) -m flow.spice_netlist build/flow/stadac_decoder.cdl $< $@ --spef build/flow/stadac_decoder.spef \
 		--supply VDD=DVDD --supply VSS=VSS
 
 flow: build/flow/stadac_decoder.sp

@@ -1,4 +1,4 @@
-foreach name {RESULTS NETLIST} {
+foreach name {RESULTS NETLIST CDL MASTERS} {
   if { ![info exists ::env($name)] } {
     puts "Error: $name is not set"
     exit 1
@@ -10,6 +10,6 @@ read_db $::env(RESULTS)/6_final.odb
 # ANTENNAS
 puts "antenna_violations = [check_antennas -verbose]"
 
-# NETLIST WITH SUPPLIES
-# Every placed cell is written, fill and tap cells too, so that the SPICE netlist can account for them.
+# NETLISTS
 write_verilog -include_pwr_gnd $::env(NETLIST)
+write_cdl -masters $::env(MASTERS) $::env(CDL)

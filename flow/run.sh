@@ -27,7 +27,8 @@ rm -rf "$out/results" "$out/logs" "$out/reports" "$out/objects"
     NUM_CORES="$cores" finish drc) > "$out/flow.log" 2>&1 || fail "the flow stopped" "$out/flow.log"
 
 # FINAL DESIGN
-RESULTS=$results NETLIST=$out/stadac_decoder.v openroad -no_init -exit "$root/flow/final.tcl" \
+RESULTS=$results NETLIST=$out/stadac_decoder.v CDL=$out/stadac_decoder.cdl \
+    MASTERS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice openroad -no_init -exit "$root/flow/final.tcl" \
     > "$out/final.log" 2>&1 || fail "the antenna check or the netlist failed" "$out/final.log"
 cp "$results/6_final.spef" "$out/stadac_decoder.spef"
 

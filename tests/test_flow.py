@@ -5,108 +5,56 @@ import pytest
 
 from flow import figures as flow_figures
 from flow.figures import FlowError, figures
-from flow.spice_netlist import NetlistError, read_library, read_spef_caps, read_verilog, subcircuit
+from flow.spice_netlist import NetlistError, port_order, read_cdl, read_spef_caps, subcircuit
 
 CASES = Path(__file__).parent / "cases" / "flow"
-LIBRARY = (CASES / "cells.spice").read_text()
-NETLIST = (CASES / "gates.v").read_text()
+CDL = (CASES / "gates.cdl").read_text()
+VERILOG = (CASES / "gates.v").read_text()
 SPEF = (CASES / "gates.spef").read_text()
 SUPPLIES = {"VDD": "DVDD", "VSS": "VSS"}
 STEP = Path("sky130hd", "stadac_decoder", "base")
 
 
-def convert(netlist=NETLIST, library=LIBRARY, caps=None):
-    return subcircuit(read_verilog(netlist), read_library(library), SUPPLIES, caps)
+def convert(cdl=CDL, verilog=VERILOG, caps=None, supplies=SUPPLIES):
+    return subcircuit(read_cdl(cdl), port_order(verilog), supplies, caps)
 
 
 def instance(text, name):
     return next(line.split() for line in text.splitlines() if line.startswith(name + " "))
 
 
+def loads(text):
+    return {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Cwire")}
+
+
 # SPICE NETLIST
 
-def test_pins_follow_the_library_order():
-    text = convert()
-    assert instance(text, "X_1_") == ["X_1_", "A0", "A1", "VSS", "VSS", "DVDD", "DVDD", "odd_0_", "cell_nand"]
-    assert instance(text, "Xgate_two") == ["Xgate_two", "odd_0_", "high", "VSS", "VSS", "DVDD", "DVDD", "Q",
-                                           "cell_nand"]
-
-
-def test_ports_put_supplies_first_and_buses_from_bit_zero():
+def test_ports_put_supplies_first_then_the_module_order_with_buses_from_bit_zero():
     assert ".subckt top DVDD VSS A0 A1 Q" in convert().splitlines()
 
 
-def test_cells_without_devices_are_left_out_and_open_pins_get_their_own_node():
+def test_the_routed_netlist_keeps_its_pin_order_under_its_own_name():
     text = convert()
-    assert "FILLER" not in text
-    tie = instance(text, "Xtie")
-    assert tie[5] == "high" and tie[6] not in ("high", "VSS", "DVDD") and text.count(tie[6]) == 1
+    assert ".subckt top_routed a[0] a[1] q VSS VDD" in text.splitlines()
+    assert instance(text, "Xrouted") == ["Xrouted", "A0", "A1", "Q", "VSS", "DVDD", "top_routed"]
 
 
-def test_a_cell_missing_from_the_library_fails():
-    with pytest.raises(NetlistError, match="cell_nor"):
-        convert(NETLIST.replace("cell_nand \\gate", "cell_nor \\gate"))
+def test_continued_lines_are_joined_and_comments_left_out():
+    text = convert()
+    assert instance(text, "Xgate$two")[-1] == "cell_nand"
+    assert "BUSDELIMITER" not in text
 
 
-def test_a_pin_that_the_cell_lacks_fails():
-    with pytest.raises(NetlistError, match="C"):
-        convert(NETLIST.replace(".B(high)", ".C(high)"))
-
-
-def test_an_open_supply_pin_fails():
-    with pytest.raises(NetlistError, match="VGND"):
-        convert(NETLIST.replace("cell_tie tie (.HI(high),\n    .VGND(VSS),", "cell_tie tie (.HI(high),\n    .VGND(),"))
-
-
-def test_a_netlist_without_its_supply_ports_fails():
-    with pytest.raises(NetlistError, match="supply port"):
-        subcircuit(read_verilog(NETLIST), read_library(LIBRARY), {"VPWR": "DVDD", "VSS": "VSS"})
-
-
-def test_an_assign_makes_one_node_named_after_the_port():
-    netlist = NETLIST.replace(".Y(q)", ".Y(\\q[0]x )").replace(" wire high;", " wire high;\n wire \\q[0]x ;\n"
-                                                              " assign q = \\q[0]x ;")
-    spef = SPEF.replace("*4 q", "*4 q[0]x").replace("*D_NET *5 0.001", "*D_NET *5 0.001\n*D_NET *6 0.003")
-    spef = spef.replace("*5 a[1]", "*5 a[1]\n*6 q")
-    text = convert(netlist, caps=read_spef_caps(spef))
-    assert instance(text, "Xgate_two")[-2] == "Q" and "q_0_x" not in text
-    loads = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("C")}
-    assert loads["Q"] == pytest.approx(7e-15)
-
-
-def test_an_assign_between_two_ports_fails():
-    with pytest.raises(NetlistError, match="both ports"):
-        convert(NETLIST.replace(" wire high;", " wire high;\n assign q = a[0];"))
-
-
-@pytest.mark.parametrize("garbled", [
-    NETLIST.replace(" wire high;", " wire high;\n assign q = 1'b0;"),
-    NETLIST.replace(" wire high;", " wire high;\n assign q = high = a[0];"),
-    NETLIST.replace(".B(a[1]),", ".B(a[1]"),
-    NETLIST.replace(".B(a[1]),", ".B(1'b0),"),
-    NETLIST.replace("endmodule", ""),
-    NETLIST.replace(" output q;", " output q"),
-])
-def test_a_garbled_netlist_fails(garbled):
-    with pytest.raises(NetlistError):
-        convert(garbled)
-
-
-def test_a_garbled_library_fails():
-    with pytest.raises(NetlistError):
-        read_library(LIBRARY.replace(".ends\n.subckt cell_tie", ".subckt cell_tie"))
-
-
-def test_wire_loads_come_from_the_spef_in_farads():
+def test_wire_loads_come_from_the_spef_in_farads_and_a_port_net_takes_the_port_name():
     text = convert(caps=read_spef_caps(SPEF))
-    loads = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("C")}
-    assert loads == pytest.approx({"odd_0_": 2e-15, "A0": 1.5e-15, "high": 0.5e-15, "Q": 4e-15, "A1": 1e-15})
-    assert all(line.split()[2] == "VSS" for line in text.splitlines() if line.startswith("C"))
+    assert loads(text) == pytest.approx({"odd\\[0\\]": 2e-15, "a[0]": 1.5e-15, "high": 0.5e-15, "q": 4e-15,
+                                         "a[1]": 1e-15})
+    assert all(line.split()[2] == "VSS" for line in text.splitlines() if line.startswith("Cwire"))
 
 
-def test_a_net_without_capacitance_fails():
+def test_a_spef_net_that_the_netlist_lacks_fails():
     with pytest.raises(NetlistError, match="high"):
-        convert(caps=read_spef_caps(SPEF.replace("*D_NET *3 0.0005\n", "")))
+        convert(CDL.replace("high", "tie_high"), caps=read_spef_caps(SPEF))
 
 
 def test_a_spef_without_its_unit_fails():
@@ -114,16 +62,41 @@ def test_a_spef_without_its_unit_fails():
         read_spef_caps(SPEF.replace("*C_UNIT 1 PF\n", ""))
 
 
+def test_a_spef_net_outside_its_name_map_fails():
+    with pytest.raises(NetlistError, match="name map"):
+        read_spef_caps(SPEF.replace("*D_NET *3 0.0005", "*D_NET *9 0.0005"))
+
+
+def test_a_netlist_without_its_supply_pins_fails():
+    with pytest.raises(NetlistError, match="supply pin"):
+        convert(supplies={"VPWR": "DVDD", "VSS": "VSS"})
+
+
+def test_a_pin_missing_from_the_module_header_fails():
+    with pytest.raises(NetlistError, match="q"):
+        convert(verilog=VERILOG.replace("module top (a, VSS, VDD, q);", "module top (a, VSS, VDD);"))
+
+
+@pytest.mark.parametrize("garbled", [
+    CDL.replace(".ENDS top", ""),
+    CDL + ".SUBCKT other a\n.ENDS other\n",
+    CDL.replace(".SUBCKT top a[0] a[1] q VSS\n+ VDD", ".SUBCKT top"),
+])
+def test_a_garbled_cdl_fails(garbled):
+    with pytest.raises(NetlistError):
+        read_cdl(garbled)
+
+
 def test_the_command_writes_the_subcircuit_and_fails_without_writing_on_a_bad_input(tmp_path):
     from flow.spice_netlist import main
 
     output = tmp_path / "gates.sp"
-    main([str(CASES / "gates.v"), str(CASES / "cells.spice"), str(output), "--spef", str(CASES / "gates.spef"),
+    main([str(CASES / "gates.cdl"), str(CASES / "gates.v"), str(output), "--spef", str(CASES / "gates.spef"),
           "--supply", "VDD=DVDD", "--supply", "VSS=VSS"])
     assert ".subckt top DVDD VSS A0 A1 Q" in output.read_text().splitlines()
     output.unlink()
     with pytest.raises(SystemExit) as stop:
-        main([str(CASES / "gates.v"), str(CASES / "cells.spice"), str(output), "--spef", str(tmp_path / "none.spef"),
+        main([str(CASES / "gates.cdl"), str(CASES / "gates.v"), str(output), "--spef", str(tmp_path / "none.spef"),
               "--supply", "VDD=DVDD", "--supply", "VSS=VSS"])
     assert stop.value.code == 1 and not output.exists()
 

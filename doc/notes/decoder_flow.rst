@@ -2,16 +2,23 @@ Decoder through the stock OpenROAD flow
 =======================================
 
 The decoder (rtl/stadac_decoder.sv) is synthesised, placed and routed by the stock OpenROAD flow scripts on
-sky130hd at 20 MHz. ``make flow`` runs flow/run.sh into build/flow, and flow/spice_netlist.py then turns the routed
-gate netlist into one SPICE subcircuit on the PDK's transistor cells (libs.ref/sky130_fd_sc_hd/spice), with each
-net's routed capacitance from the flow's SPEF. The standby and power benches simulate that subcircuit in place of
-d_cosim, so the decoder's DVDD current is in both figures. The other benches still run the decoder in d_cosim.
+sky130hd at 20 MHz. ``make flow`` runs flow/run.sh into build/flow, where OpenROAD's ``write_cdl -masters`` writes
+the routed netlist on the PDK's transistor cells (libs.ref/sky130_fd_sc_hd/spice). flow/spice_netlist.py then adds
+each net's routed capacitance from the flow's SPEF and wraps the netlist in a subcircuit with the macro's port
+order. The standby and power benches simulate that subcircuit in place of d_cosim, so the decoder's DVDD current
+is in both figures. The other benches still run the decoder in d_cosim.
+
+The CDL replaced a converter of our own that read the routed Verilog and the SPEF by hand. The wire loads of the
+two netlists are the same 51 values, and ``signoff sim signoff/stadac.toml standby --corner ff_hot`` and ``power
+--corner tt`` on the CDL gave 2.2063 uA and 2.50729 mW (extracted array, schematic blocks, commit 9bb4c93 with the
+new netlist), the figures of the fresh-clone CI run of commit 4e64945 to the last digit printed.
 
 Flow
 ----
 
 flow/run.sh runs the flow's ``finish`` and ``drc`` targets, then three OpenROAD sessions of its own on the final
-database: the antenna check with the netlist written with its supply pins, and the timing at each corner alone.
+database: the antenna check with the netlists written (Verilog with its supply pins, and CDL), and the timing at
+each corner alone.
 flow/figures.py reads the reports and prints three figures. It exits with an error, and prints no figure, when a
 report is missing, a figure is printed twice or not as a number, no path was timed, or a timing log holds a warning
 (check_setup and read_spef only warn).

@@ -120,9 +120,15 @@ ainvert sweep_marker sweep_marker_inverted sweep_inverter
 
 .control
 set num_threads=1
+
+* The first code and every fallback start from scratch, where direct Newton never converges on this circuit, so
+* noopiter goes straight to gmin stepping and saves 100 iterations each time. It is set here, with the sweep, to
+* leave the option lines that the model bench shares.
+option noopiter
+save v(ioutp) v(ioutn) v(xdut.fb) v(vref)
 dc vcode 0 255 1
 wrdata out.txt v(ioutp) v(ioutn)
 wrdata fb.txt v(xdut.fb) v(vref)
-rusage totiter totaltime
+rusage totiter totalcputime
 .endc
 .end

@@ -155,3 +155,121 @@ had solved only by ngspice's transient operating point, and with ``gmin=1e-10`` 
 at two codes and took 46 s, so the deck takes 1e-10. The same setting through ``signoff sim signoff/stadac.toml
 static --corner ss_cold_rhigh --samples 2 -j 2`` took 38.5 CPU seconds for both seeds, where the CI run had taken 75 s
 a seed on average at that corner, and gave DNL and INL within 1.1e-4 LSB of the CI run's for both seeds.
+
+Where a sweep's time goes
+-------------------------
+
+CI's fresh-clone run of commit 4e64945 spent 43.6 minutes of run time on the 120 static runs, about 22 s a run,
+against the 30 minutes that the CPU budget of the stadac architecture ("Cost of proof") gives them. We took the
+decks of ``signoff sim signoff/stadac.toml static --corner CORNER --samples 2 -j 2`` (commit 9bb4c93, schematic
+blocks with the extracted array) and reran them by hand in copies of their folders, other seeds by their ``.option
+seed`` line. Seed 1 at ss_cold_rhigh, with ``rusage all``, took 20.9 s:
+
+======================================= ============== =========
+part                                    iterations     time
+======================================= ============== =========
+reading and expanding the netlist                      4.1 s
+first code, from scratch                677            about 2.5 s
+other 255 codes                         5098           about 15 s
+======================================= ============== =========
+
+Loading the matrix took 14.7 s of the 18.0 s of analysis, 2.5 ms an iteration for the 754 MOSFETs. Factoring took
+1.8 s, solving 0.5 s, and the two small files written nothing worth measuring. In every run we made the first code
+needed gmin stepping, and the direct Newton attempt before it failed.
+
+To see each code we ran the same decks through ``libngspice``, timing the sweep from point to point, and swept
+short variants of the first 64 codes at ss_cold_rhigh, seed 1:
+
+- Every code whose driver inputs change takes about 20 iterations, whichever switch changes. Bit 0 alone toggling
+  at every point took 20 a point, one MSB segment alone 21, and unchanged inputs 2.
+- It is not the tolerance. reltol of 1e-3, abstol of 1e-9 with vntol of 1e-4, and gmin of 1e-9 or 1e-8 gave 1893,
+  1900, 1814 and 1758 iterations against 1935.
+- It is not the predictor. ngspice starts each point from a linear extrapolation of the last two, which is wrong
+  for a driver that has just switched, but with each state held for two points the change still cost about 20.
+- At ff_hot the continuation failed at codes 2 and 3 of seed 1 and code 3 of seed 2. A fallback costs the 50
+  iterations of the failed attempt and a new operating point, and at seed 2 dynamic gmin stepping failed first and
+  true gmin stepping finished it, about 2300 iterations in all. On seeds 1 to 8 the cold corners fell back once
+  (ss_cold seed 7).
+
+So a run costs about 4 s of setup, 2.5 s for the first code and 20 iterations for each of the other 255 codes,
+which we take to be the large-signal walk of the drivers and switches.
+
+Settings tried
+--------------
+
+Hand runs as above, two side by side on a machine with a load of 4 to 9 on its 8 cores. CPU time moved by a third
+from run to run of the same deck there, so the iteration count is the measure. The level change is the largest
+change of any code's level against the unchanged deck, in LSB.
+
+========================================= ================== ================== ================== ========================
+setting                                   ss_cold_rhigh, 1   ff_hot, 1          ff_hot, 2          level change, result
+========================================= ================== ================== ================== ========================
+unchanged deck                            5775               8919               8398
+``bypass=1``                              348553             7502                                  127 at ss_cold_rhigh,
+                                                                                                   dropped
+``bypass=1 gminsteps=0``                  8569               38853                                 0.0015 and 0.029,
+                                                                                                   dropped
+``itl2=200``                              6378               10546                                 3e-9, dropped
+``abstol=1e-10``                          5775               7020                                  2e-9, dropped (below)
+``abstol=1e-10 noopiter``                 5674               6717               9526               0.0028 at ff_hot 2,
+                                                                                                   dropped
+``abstol=1e-9``                           5775               6979                                  dropped with 1e-10
+``vntol=1e-5``                            5774               8919                                  no gain
+``noopiter``                              5674               8616               8196               0, kept
+codes swept downwards                     5886               7040               15565              dropped
+step 0.5, each code twice                 8582               over 150 s                            dropped
+two more points at code 0 first                              9593               12985              dropped
+``noopiter gminfactor=100``               5754               9058               11330              1.6e-7, dropped
+``noopiter gminfactor=30``                5841               9403               9935               0.0185, dropped
+========================================= ================== ================== ================== ========================
+
+With ``bypass=1`` the first operating point at ss_cold_rhigh converged to both outputs at 1.56 V, and every code
+after it fell back. Bypassed devices keep the gmin of an earlier gmin step, so the option cannot be used where the
+first code needs gmin stepping. Driver inputs ramped through half or quarter codes, so that each step is smaller,
+took 6871 and 3954 iterations over the first 64 codes against 1935.
+
+The gminfactor of 30 at ff_hot, seed 2, found a first operating point whose level at code 0 was 0.0185 LSB below the
+unchanged deck's, and the difference lasted to code 41 (0.0046 LSB there). Both converged to ``reltol=1e-4``. So
+at ff_hot the low codes' levels depend on the path to the first operating point by more than the 0.005 LSB that a
+setting may move them, and any setting that changes that path must be checked at ff_hot on several seeds.
+
+At ff_hot, seed 3 (13 fallbacks), ``itl2`` of 100 and of 30 beside ``noopiter`` took 20671 and 15136 iterations
+against 16508 with ``noopiter`` alone. Both fell back at other codes and moved 13 and 14 codes between 16 and 37 by
+more than 1e-3 LSB, up to 0.0082 LSB at code 20, so both were dropped.
+
+The deck now sets ``noopiter`` (by ``option`` in its control block, so that its option lines stay those of the model
+bench), saves only the four vectors it writes, and has ``rusage`` print the run's time with ``totalcputime``, which
+this build reports as elapsed time. The ``totaltime`` it asked for before printed nothing. ``noopiter`` saves 101
+iterations at each operating point from scratch and left every level of every run below unchanged, to the last digit
+written.
+
+Runs of the new deck
+--------------------
+
+The unchanged deck (with only its ``rusage`` line corrected) and the new one, one after the other at each corner,
+each ``signoff sim signoff/stadac.toml static --corner CORNER --samples 8 -j 2`` (commit 9bb4c93 and this change,
+schematic blocks with the extracted array). Time is each run's own, from its log. The machine's load average was 7
+to 9 on 8 cores throughout, so the times are longer and noisier than CI's.
+
+============== ============================ ============================ ===================== =================
+corner         iterations, unchanged        iterations, new              time a run, new       level change
+============== ============================ ============================ ===================== =================
+tt             5530 to 5967, mean 5717      5429 to 5866, mean 5616      13.4 to 22.9 s        0
+ss_cold        5566 to 6479, mean 5953      5465 to 6277, mean 5840      18.0 to 33.3 s        0
+ss_cold_rhigh  5579 to 6034, mean 5848      5478 to 5933, mean 5747      20.7 to 39.4 s        0
+ff_hot         7780 to 17922, mean 10062    7376 to 16508, mean 9607     35.0 to 100.0 s       0
+============== ============================ ============================ ===================== =================
+
+The unchanged deck's runs took 21.2, 19.8, 24.7 and 52.2 s on average at the four corners, the new deck's 19.7,
+23.3, 28.9 and 50.7 s, which is within the spread of the load. Every level of all 32 pairs agreed to the last digit
+written, and so did hand runs of ss_cold_rhigh seeds 20 and 25, the worst INL and DNL seeds of the last CI run (5713
+and 5888 iterations before, 5612 and 5787 after). These runs set ``noopiter`` on the option line. With it in the
+control block, as the deck now has it, ``signoff sim signoff/stadac.toml static --corner ff_hot --samples 2 -j 2``
+took the same 8616 and 8196 iterations and gave the same levels, as did hand runs of ss_cold_rhigh seed 1 and ff_hot
+seed 2.
+
+The new deck saves 1.7 to 4.5 per cent of the iterations, 2.8 per cent over the four corners, so the 120 runs would
+take about 42 of the last CI run's 43.6 minutes and stay over their 30. ff_hot takes two thirds more iterations than
+the other corners, mostly in its fallbacks (1 to 13 a seed), and no setting we found cuts them without moving the
+low codes' levels. The 20 iterations of an ordinary code come from the drivers and switches themselves, so what
+remains lies in the cells or in the budget.

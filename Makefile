@@ -18,7 +18,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc model array crossings pdphase sines flow logic check test stimulus datasheet clean
+.PHONY: all setup build typ corners mc model model-check array crossings pdphase sines flow logic check test stimulus datasheet clean
 
 all: build
 
@@ -76,6 +76,18 @@ model: build
 	signoff sim signoff/stadac.toml model --corner $(call corner_name,$(CORNER)) $(AT) --samples $(SEEDS) -j $(JOBS) \
 		--out build/model | tee build/model.log
 	$(PYTHON) -m stadac_measure.worst build/model $(SEEDS) model
+
+# The sine bench and the model on the nominal device at one corner: the model's copy of the sine bench's record
+# against the transistors'
+CHECK_CORNER = $(call corner_name,$(CORNER))
+
+model-check: build
+	@test -n "$(CHECK_CORNER)" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
+	rm -rf build/model-check/$(CHECK_CORNER)
+	@mkdir -p build/model-check
+	signoff sim signoff/stadac.toml sine model --corner $(CHECK_CORNER) $(AT) -j 2 --out build/model-check/$(CHECK_CORNER) \
+		| tee build/model-check/$(CHECK_CORNER).log
+	$(PYTHON) -m stadac_measure.model compare build/model-check/$(CHECK_CORNER)
 
 # DRAWN ARRAY
 build/array/stadac_array.gds: layout/stadac_array.py build/.setup

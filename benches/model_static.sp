@@ -124,7 +124,7 @@ ainvert sweep_marker sweep_marker_inverted sweep_inverter
 .control
 set num_threads=1
 * Each cell's current is the sum of its switch pair's drain currents, so it is read whichever way the cell steers
-save v(ioutp) v(ioutn) v(xdut.fb) v(vref) v(pd) v(dvdd)
+save v(ioutp) v(ioutn) v(xdut.fb) v(vref) v(pd) v(dvdd) v(xdut.vbp) v(xdut.vcasc)
 save @m.xdut.xsw0.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw0.xn.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xsw1.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw1.xn.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xsw2.xp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsw2.xn.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -155,8 +155,8 @@ let high = v(dvdd)[0]
 alter @vpd[dc] = high
 option reltol=1e-3 gmin=1e-12
 set xtrtol=7
-tran 10n 4.825u
-wrdata steps.txt v(ioutp) v(ioutn) v(pd)
+tran 10n 5.675u
+wrdata steps.txt v(ioutp) v(ioutn) v(pd) v(xdut.vbp) v(xdut.vcasc)
 rusage totiter totaltime
 .endc
 .end

@@ -1,7 +1,8 @@
 """Command bench of the real-number model: block results from ngspice, then the model in Icarus against the sweep.
 
 Run as `python3 -m stadac_measure.model` from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER and
-SIGNOFF_NETLIST set as `signoff sim` sets them.
+SIGNOFF_NETLIST set as `signoff sim` sets them. `python3 -m stadac_measure.model compare FOLDER...` sets the model's
+copy of the sine bench's record against the sine bench's run, from the --out folders of one corner's runs.
 """
 
 import math
@@ -17,10 +18,11 @@ import numpy as np
 from . import stimulus
 from .errors import MeasureError
 from .linearity import inl_dnl
-from .post import LOAD_OHMS, SETTLE_BAND_LSB, whole_codes, worst
+from .post import LOAD_OHMS, SETTLE_BAND_LSB, sine_power, whole_codes, worst
 from .settling import settling_time
 from .spectrum import dominant_spur, line_power
 from .waves import read_wrdata
+from .worst import read_figures
 
 WEIGHTS = [16] * 15 + [4] * 3 + [2, 1]
 WEIGHT_CLASSES = (16, 4, 2, 1)
@@ -29,6 +31,10 @@ RELEASE = 100e-9                  # power-down falls in the Icarus bench
 SWITCH_WINDOW = 45e-9             # from a step's edge, before the next period
 SETTLED_AHEAD = 1e-9              # a step's start level is read this long before its edge
 WAKE_FALL = stimulus.WAKE_FALL
+LINE_SKIP = 5e-9                  # after a switching, while a bias line follows the common nodes' dip
+GAIN_SKIP = 10e-9                 # after a switching, while the outputs settle
+LINES = ("vbp", "vcasc")
+KICK_TERMS = ("level", "direction", "units")
 
 # The sign-off tool's own .spiceinit for sky130; without hsa the same seed gives other numbers
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -107,51 +113,193 @@ def excess_area(time, value, edge, span=SWITCH_WINDOW):
     return float(np.trapezoid(levels - levels[-1], grid))
 
 
-def switching(time, positive, negative, codes=stimulus.SWITCHING_CODES, quiet=None):
-    """t_switch, tau_settle and the glitch charges of each weight, from the switching run's output currents.
+def level(code):
+    """Differential output level of a code, from -1 to 1, as the model reckons it."""
+    return (2 * code - 255) / 255
 
-    The largest cell's steps set tau_settle (from its 50 % and 10 % points) and t_switch (the model's step
-    crosses 50 % where the cell's does). Each charge is the area beyond the model's delayed first-order step,
-    less the area of the quiet period, which holds whatever moves with no cell switching.
+
+def code_steps(codes=stimulus.SWITCHING_CODES, levels=stimulus.SWITCHING_LEVELS):
+    """Each change of code: its index, the cells that move, the way they go, the levels and the knot it belongs to.
+
+    A step of one cell belongs to the level knot nearest its midway level, and a jump between knots to none.
+    The knots are the levels of the codes about which single cells switch.
+    """
+    knots = sorted(level(code) for code in levels)
+    if len(knots) != 3 or abs(knots[0] + knots[2]) > 0.02 or abs(knots[1]) > 0.02:
+        raise MeasureError("the switching levels must be three, about the middle and mirrored about it")
+    steps = []
+    for index in range(1, len(codes)):
+        before, after = stimulus.thermometer(codes[index - 1]), stimulus.thermometer(codes[index])
+        moved = [cell for cell in range(20) if before[cell] != after[cell]]
+        if not moved:
+            continue
+        midway = (level(codes[index - 1]) + level(codes[index])) / 2
+        nearest = int(np.argmin([abs(midway - knot) for knot in knots]))
+        steps.append({"index": index, "weight": WEIGHTS[moved[0]] if len(moved) == 1 else None,
+                      "to_positive": bool(after[moved[0]]), "from": level(codes[index - 1]),
+                      "to": level(codes[index]), "units": sum(WEIGHTS[cell] for cell in moved) / 255,
+                      "knot": nearest if len(moved) == 1 else None})
+    found = {(step["weight"], step["to_positive"], step["knot"]) for step in steps if step["weight"]}
+    if found != {(weight, turned, knot) for weight in WEIGHT_CLASSES for turned in (True, False) for knot in range(3)}:
+        raise MeasureError("the codes must switch one cell of each weight both ways at each level")
+    return knots, steps
+
+
+def across(levels, knots):
+    """Weights of the three knot values in the model's straight lines between knots, a row a level."""
+    rows = np.zeros((len(levels), 3))
+    for row, at in zip(rows, np.clip(levels, knots[0], knots[2])):
+        right = 1 if at <= knots[1] else 2
+        share = (at - knots[right - 1]) / (knots[right] - knots[right - 1])
+        row[right - 1], row[right] = 1 - share, share
+    return rows
+
+
+def knot_values(levels, values, knots):
+    """The three knot values whose straight lines best give values at levels."""
+    solution, *_ = np.linalg.lstsq(across(levels, knots), np.asarray(values, dtype=float), rcond=None)
+    return [float(value) for value in solution]
+
+
+def midway(step):
+    return (step["from"] + step["to"]) / 2
+
+
+def delays(time, outputs, steps, knots):
+    """tau_settle from the largest cell's 50 % and 10 % points, and t_switch at each knot.
+
+    The model's step crosses 50 % where the cell's does, at the step's midway level.
+    """
+    largest = [step for step in steps if step["weight"] == max(WEIGHT_CLASSES)]
+    shapes = [[step_shape(time, outputs[side], stimulus.record_start(step["index"])) for side in outputs]
+              for step in largest]
+    half = [np.mean([shape[2] for shape in pair]) for pair in shapes]
+    tau = (np.mean([shape[3] for pair in shapes for shape in pair]) - np.mean(half)) / math.log(5)
+    if tau <= 0:
+        raise MeasureError("the largest cell's step does not settle like a pole")
+    return tau, knot_values([midway(step) for step in largest], np.array(half) - tau * math.log(2), knots)
+
+
+# BIAS LINES
+
+def decays(time, events, tau):
+    """Each event's unit jump at its time, decaying with tau, on the time points: a row an event."""
+    age = time[None, :] - np.array([event for event, _ in events])[:, None]
+    return np.where(age >= 0, np.exp(-np.clip(age, 0, None) / tau), 0.0)
+
+
+def kick_terms(step):
+    return [step["to"] ** 2 - step["from"] ** 2, step["to"] - step["from"], step["units"]]
+
+
+def line_fit(time, line, events, edges, skip=LINE_SKIP):
+    """tau, the three kick terms and the settled level of a bias line, from its departures after each switching.
+
+    events holds each switching's time and kick terms, edges the driver edges before them. The fit leaves out
+    each edge up to skip after its switching, where the line follows the common nodes' dip, which the model does
+    not hold.
+    """
+    time, line = np.asarray(time, dtype=float), np.asarray(line, dtype=float)
+    starts, stops = np.array(edges), np.array([event for event, _ in events]) + skip
+    used = (time >= starts[0]) & np.all((time[None, :] < starts[:, None]) | (time[None, :] >= stops[:, None]),
+                                        axis=0)
+    grid, values = time[used], line[used]
+    terms = np.array([terms for _, terms in events])
+
+    def solve(tau):
+        columns = np.column_stack([decays(grid, events, tau).T @ terms, np.ones_like(grid)])
+        coefficients, *_ = np.linalg.lstsq(columns, values, rcond=None)
+        return float(np.sum((columns @ coefficients - values) ** 2)), coefficients
+
+    taus = np.geomspace(1e-9, 300e-9, 121)
+    best = int(np.argmin([solve(tau)[0] for tau in taus]))
+    low, high = taus[max(best - 1, 0)], taus[min(best + 1, len(taus) - 1)]
+    for _ in range(40):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if solve(first)[0] < solve(second)[0]:
+            high = second
+        else:
+            low = first
+    tau = (low + high) / 2
+    return tau, solve(tau)[1]
+
+
+def departure(time, events, tau, kicks):
+    terms = np.array([terms for _, terms in events])
+    return decays(np.asarray(time, dtype=float), events, tau).T @ (terms @ np.asarray(kicks, dtype=float))
+
+
+def gain_fit(time, total, departures, windows):
+    """Relative change of the array's current with each line, from the total output current in each window.
+
+    Each window gets its own settled current, so only the decay after a switching is fitted.
+    """
+    time, total = np.asarray(time, dtype=float), np.asarray(total, dtype=float)
+    rows = [np.flatnonzero((time >= start) & (time < stop)) for start, stop in windows]
+    indicator = np.zeros((sum(map(len, rows)), len(rows)))
+    indicator[np.arange(len(indicator)), np.repeat(np.arange(len(rows)), list(map(len, rows)))] = 1
+    rows = np.concatenate(rows)
+    columns = np.column_stack([np.asarray(line, dtype=float)[rows] for line in departures] + [indicator])
+    coefficients, *_ = np.linalg.lstsq(columns, total[rows], rcond=None)
+    return coefficients[:len(departures)] / np.mean(total[rows])
+
+
+def switching(time, positive, negative, lines=None, codes=stimulus.SWITCHING_CODES, quiet=None):
+    """The switching delays, tau_settle, the bias lines and the glitch charges, from the switching run.
+
+    lines holds VBP and VCASC on the same time points; without them the lines stay still. The lines' scaling of
+    the current is taken out of the outputs before the delays and charges are read again. Each charge is the area
+    beyond the model's delayed first-order step, less the area of the quiet period, which holds whatever else moves
+    with no cell switching.
     """
     time = np.asarray(time, dtype=float)
     outputs = {True: np.asarray(positive, dtype=float), False: np.asarray(negative, dtype=float)}
     quiet = len(codes) - 1 if quiet is None else quiet
     if codes[quiet] != codes[quiet - 1]:
         raise MeasureError("the quiet period must repeat the code before it")
+    knots, steps = code_steps(codes)
+    tau, t_switch = delays(time, outputs, steps, knots)
+    blocks = {f"level_{knot}": knots[knot] for knot in range(3)}
+
+    edges = [stimulus.record_start(step["index"]) for step in steps]
+    events = [(edge + float(across([midway(step)], knots)[0] @ t_switch), kick_terms(step))
+              for edge, step in zip(edges, steps)]
+    if lines is None:
+        blocks |= {"tau_vbp": 1e-8, "tau_vcasc": 1e-8, "gain_vbp": 0.0, "gain_vcasc": 0.0}
+        blocks |= {f"kick_{name}_{term}": 0.0 for name in LINES for term in KICK_TERMS}
+    else:
+        departures = []
+        for name, line in zip(LINES, lines):
+            line_tau, coefficients = line_fit(time, line, events, edges)
+            blocks |= {f"tau_{name}": line_tau}
+            blocks |= {f"kick_{name}_{term}": float(value) for term, value in zip(KICK_TERMS, coefficients[:3])}
+            departures.append(np.asarray(line, dtype=float) - coefficients[3])
+        windows = [(event + GAIN_SKIP, edge) for (event, _), edge in
+                   zip(events, edges[1:] + [stimulus.record_start(len(codes))])]
+        gains = gain_fit(time, outputs[True] + outputs[False], departures, windows)
+        blocks |= {f"gain_{name}": float(gain) for name, gain in zip(LINES, gains)}
+        shift = sum(blocks[f"gain_{name}"] * departure(time, events, blocks[f"tau_{name}"],
+                                                        [blocks[f"kick_{name}_{term}"] for term in KICK_TERMS])
+                    for name in LINES)
+        outputs = {side: value / (1 + shift) for side, value in outputs.items()}
+        tau, t_switch = delays(time, outputs, steps, knots)
+    blocks |= {"tau_settle": tau} | {f"t_switch_{knot}": t_switch[knot] for knot in range(3)}
+
     baseline = {side: excess_area(time, outputs[side], stimulus.record_start(quiet)) for side in outputs}
-
-    steps = []
-    for index in range(1, len(codes)):
-        before, after = stimulus.thermometer(codes[index - 1]), stimulus.thermometer(codes[index])
-        moved = [cell for cell in range(20) if before[cell] != after[cell]]
-        if len(moved) > 1:
-            raise MeasureError(f"codes {codes[index - 1]} to {codes[index]} switch more than one cell")
-        if moved:
-            steps.append((index, WEIGHTS[moved[0]], bool(after[moved[0]])))
-    found = {(weight, turned) for _, weight, turned in steps}
-    if found != {(weight, turned) for weight in WEIGHT_CLASSES for turned in (True, False)}:
-        raise MeasureError("the codes must switch one cell of each weight both ways")
-
-    largest = [step_shape(time, outputs[side], stimulus.record_start(index))
-               for index, weight, _ in steps if weight == max(WEIGHT_CLASSES) for side in outputs]
-    half = np.mean([shape[2] for shape in largest])
-    tenth = np.mean([shape[3] for shape in largest])
-    tau = (tenth - half) / math.log(5)
-    if tau <= 0:
-        raise MeasureError("the largest cell's step does not settle like a pole")
-    delay = half - tau * math.log(2)
-
-    charges = {("on", weight): [] for weight in WEIGHT_CLASSES} | {("off", weight): [] for weight in WEIGHT_CLASSES}
-    for index, weight, to_positive in steps:
-        edge = stimulus.record_start(index)
+    charges = {(kind, weight): ([], []) for kind in ("on", "off") for weight in WEIGHT_CLASSES}
+    for step in steps:
+        if not step["weight"]:
+            continue
+        edge = stimulus.record_start(step["index"])
+        delay = float(across([midway(step)], knots)[0] @ t_switch)
         for side in outputs:
             start, final = np.interp([edge - SETTLED_AHEAD, edge + SWITCH_WINDOW], time, outputs[side])
-            area = excess_area(time, outputs[side], edge) - baseline[side]
-            kind = "on" if side == to_positive else "off"
-            charges[(kind, weight)].append(area - (start - final) * (delay + tau))
-    return {"t_switch": delay, "tau_settle": tau} | {f"q_{kind}_{weight}": float(np.mean(values))
-                                                      for (kind, weight), values in charges.items()}
+            levels, values = charges[("on" if side == step["to_positive"] else "off", step["weight"])]
+            levels.append(midway(step) if side else -midway(step))
+            values.append(excess_area(time, outputs[side], edge) - baseline[side] - (start - final) * (delay + tau))
+    for (kind, weight), (levels, values) in charges.items():
+        blocks |= {f"q_{kind}_{weight}_{knot}": value for knot, value in enumerate(knot_values(levels, values, knots))}
+    return blocks
 
 
 # WAKE-UP
@@ -178,9 +326,17 @@ def wakeup(time, total, fall=WAKE_FALL):
 
 # PARAMETER FILE
 
+def parameter_keys():
+    keys = ["r_load", "tau_settle", "t_wake_delay", "tau_wake"]
+    keys += [f"tau_{name}" for name in LINES] + [f"gain_{name}" for name in LINES]
+    keys += [f"kick_{name}_{term}" for name in LINES for term in KICK_TERMS]
+    keys += [f"level_{knot}" for knot in range(3)] + [f"t_switch_{knot}" for knot in range(3)]
+    return keys + [f"q_{kind}_{weight}_{knot}" for kind in ("on", "off") for weight in WEIGHT_CLASSES
+                   for knot in range(3)]
+
+
 def parameter_lines(blocks, current, conductance):
-    keys = ["r_load", "t_switch", "tau_settle", "t_wake_delay", "tau_wake"]
-    keys += [f"q_{kind}_{weight}" for kind in ("on", "off") for weight in WEIGHT_CLASSES]
+    keys = parameter_keys()
     values = {"r_load": LOAD_OHMS} | blocks
     lines = [f"{key} {values[key]:.10g}" for key in keys]
     for cell in range(20):
@@ -212,6 +368,21 @@ def model_sfdr(time, differential, first=None):
     power = line_power(time, differential, stimulus.record_start(first),
                        stimulus.MODEL_SINE_SAMPLES * stimulus.PERIOD, stimulus.MODEL_SINE_SAMPLES // 2)
     return dominant_spur(power, stimulus.MODEL_SINE_CYCLES)
+
+
+def third_harmonic(power, cycles=stimulus.SINE_CYCLES):
+    """Third harmonic over the signal, in dBc, of a record too long for it to alias."""
+    if 3 * cycles >= len(power):
+        raise MeasureError("the third harmonic lies beyond the record's last bin")
+    return 10 * math.log10(power[3 * cycles] / power[cycles])
+
+
+def short_sine(time, differential, first=None):
+    """SFDR and third harmonic of the model's copy of the sine bench's record, taken as post.py takes the bench's."""
+    first = stimulus.model_short_sine_start() if first is None else first
+    power = line_power(time, differential, stimulus.record_start(first), stimulus.SINE_SAMPLES * stimulus.PERIOD,
+                       stimulus.SINE_SAMPLES // 2)
+    return dominant_spur(power, stimulus.SINE_CYCLES), third_harmonic(power)
 
 
 def wake_residual(blocks, ramp_start=None):
@@ -277,15 +448,17 @@ def transistor_runs(root, folder, header, netlist):
 
 
 def transient_parts(path, start=stimulus.SWITCHING_START):
-    """The wake-up before start, and the switching codes from a period before it on the switching run's time."""
-    waves = read_wrdata(path, ["p", "n", "pd"])
+    """The wake-up before start, and the switching codes from a period before it on the switching run's time, with
+    VBP and VCASC."""
+    waves = read_wrdata(path, ["p", "n", "pd", "vbp", "vcasc"])
     time, positive, negative = waves["p"][0], waves["p"][1] / LOAD_OHMS, waves["n"][1] / LOAD_OHMS
     if time[-1] < start + stimulus.record_start(len(stimulus.SWITCHING_CODES)):
         raise MeasureError(f"{path}: the transient ends before the switching codes do")
     woken = time < start
     switched = time >= start - stimulus.PERIOD
+    lines = (waves["vbp"][1][switched], waves["vcasc"][1][switched])
     return ((time[woken], positive[woken] + negative[woken]),
-            (time[switched] - start, positive[switched], negative[switched]))
+            (time[switched] - start, positive[switched], negative[switched], lines))
 
 
 def block_results(folder):
@@ -332,17 +505,55 @@ def bench(root, folder, header, netlist):
 
     model_p, model_n = model_levels(time, positive, negative, stimulus.model_ramp_start(), 256)
     transistor_inl, transistor_dnl = inl_dnl(transistor)
+    sine_sfdr, sine_h3 = short_sine(time, positive - negative)
     return {"inl_diff_lsb": inl_difference(model_p - model_n, transistor),
             "sfdr_dbc": model_sfdr(time, positive - negative),
+            "sine_sfdr_dbc": sine_sfdr, "sine_h3_dbc": sine_h3,
             "transistor_inl_lsb": worst(transistor_inl), "transistor_dnl_lsb": worst(transistor_dnl),
             "full_scale_ma": v_positive[-1] / LOAD_OHMS * 1e3, "cell_error_lsb": cell_error(current),
-            "t_switch_ns": blocks["t_switch"] * 1e9, "tau_settle_ns": blocks["tau_settle"] * 1e9,
+            "tau_settle_ns": blocks["tau_settle"] * 1e9, "tau_vbp_ns": blocks["tau_vbp"] * 1e9,
+            "tau_vcasc_ns": blocks["tau_vcasc"] * 1e9,
             "t_wake_us": t_wake * 1e6} | times
 
 
+# MODEL AGAINST THE SINE BENCH
+
+def one_run(folders, bench):
+    runs = [run for folder in folders for run in sorted(Path(folder).glob(f"spec/{bench}/*")) if run.is_dir()]
+    if len(runs) != 1:
+        raise MeasureError(f"{len(runs)} runs of the {bench} bench under {', '.join(map(str, folders))}, one expected")
+    return runs[0]
+
+
+def compare(folders):
+    """The sine bench's and the model's SFDR and third harmonic of the same record, from one corner's runs."""
+    sine_run, model_run = one_run(folders, "sine"), one_run(folders, "model")
+    if sine_run.name != model_run.name:
+        raise MeasureError(f"the sine ran at {sine_run.name} and the model at {model_run.name}")
+    printed = read_figures(sine_run / "post.log", ("sfdr_dbc",))
+    transistors = {"sfdr_dbc": printed["sfdr_dbc"], "h3_dbc": third_harmonic(sine_power(sine_run))}
+    figures = read_figures(model_run / "command.log", ("sine_sfdr_dbc", "sine_h3_dbc"))
+    modelled = {"sfdr_dbc": figures["sine_sfdr_dbc"], "h3_dbc": figures["sine_h3_dbc"]}
+    return sine_run, model_run, transistors, modelled
+
+
 def main(arguments):
+    if arguments[:1] == ["compare"] and len(arguments) > 1:
+        try:
+            sine_run, model_run, transistors, modelled = compare(arguments[1:])
+        except MeasureError as error:
+            print(f"Error: model: {error}")
+            raise SystemExit(1) from None
+        print(f"transistors: {sine_run}\nmodel:       {model_run}")
+        print(f"{'figure':<22}{'transistors':>12}{'model':>10}{'difference':>12}{'target':>8}")
+        for name, label, target in (("sfdr_dbc", "SFDR, dBc", 1.0), ("h3_dbc", "third harmonic, dBc", 1.5)):
+            difference = modelled[name] - transistors[name]
+            print(f"{label:<22}{transistors[name]:>12.2f}{modelled[name]:>10.2f}{difference:>+12.2f}"
+                  f"{'met' if abs(difference) <= target else 'missed':>8}")
+        return
     if arguments:
-        raise SystemExit("usage: python3 -m stadac_measure.model (under signoff sim)")
+        raise SystemExit("usage: python3 -m stadac_measure.model (under signoff sim)\n"
+                         "       python3 -m stadac_measure.model compare FOLDER...")
     try:
         figures = bench(Path.cwd(), *environment())
     except MeasureError as error:

@@ -20,9 +20,9 @@ MODEL_SINE_SAMPLES = 4096
 MODEL_SINE_CYCLES = 469   # coherent, 2.2900 MHz at 20 MS/s
 MODEL_LEAD = 120          # periods for the model's wake-up before the ramp
 MODEL_WRAP = 16           # sine codes played ahead of the record, so that it starts as it ends
-SWITCHING_CODES = [127, 127, 143, 127, 123, 127, 125, 127, 126, 127, 127]
-WAKE_FALL = 1.2e-6        # power-down falls in the model bench's transient
+SWITCHING_LEVELS = (127, 223, 31)   # codes at which the model bench switches one cell of each weight both ways
 SWITCHING_START = 4.2e-6  # the model bench's switching codes start here, the wake-up settled at every corner
+WAKE_FALL = 1.2e-6        # power-down falls in the model bench's transient
 
 
 def sine_codes(samples=SINE_SAMPLES, cycles=SINE_CYCLES):
@@ -46,10 +46,23 @@ def pdphase_codes(count=90):
     return [(37 * k + 11) % 255 + 1 for k in range(count)]
 
 
+def switching_codes(levels=SWITCHING_LEVELS):
+    """At each level one cell of each weight on and off, the jumps between levels, then a quiet period."""
+    codes = []
+    for code in levels:
+        codes += [code, code + 16, code, code - 4, code, code - 2, code, code - 1, code]
+    return codes + [levels[-1]]
+
+
+SWITCHING_CODES = switching_codes()
+
+
 def model_codes():
-    """Codes of the model's Icarus bench: a lead at code 0, the ramp of all 256 codes, then the sine record."""
+    """Codes of the model's Icarus bench: a lead at code 0, the ramp of all 256 codes, the long sine record, then
+    the sine bench's own record with its lead."""
     sine = sine_codes(MODEL_SINE_SAMPLES, MODEL_SINE_CYCLES)
-    return [0] * MODEL_LEAD + list(range(256)) + sine[-MODEL_WRAP:] + sine + sine[:2]
+    codes = [0] * MODEL_LEAD + list(range(256)) + sine[-MODEL_WRAP:] + sine + sine[:2]
+    return codes + with_lead(sine_codes()) + [sine_codes()[-1]] * 2
 
 
 def model_ramp_start():
@@ -58,6 +71,11 @@ def model_ramp_start():
 
 def model_sine_start():
     return MODEL_LEAD + 256 + MODEL_WRAP
+
+
+def model_short_sine_start():
+    """Index of the first code of the sine bench's record in the model's codes."""
+    return model_sine_start() + MODEL_SINE_SAMPLES + 2 + LEAD
 
 
 def thermometer(code):

@@ -82,60 +82,128 @@ def test_cell_currents_add_both_switches(tmp_path):
 
 # SWITCHING
 
-def modelled_switching(blocks, feedthrough=0.0):
-    """Output currents of the model's own equations for the switching codes, with a clock feedthrough bump."""
-    time = np.arange(0, (len(stimulus.SWITCHING_CODES) + 1.5) * stimulus.PERIOD, 10e-12)
+KNOTS = [model.level(code) for code in sorted(stimulus.SWITCHING_LEVELS)]
+
+
+def line_departures(time, edges, blocks, name):
+    """A bias line's departure under the model's own kicks, on the time points."""
+    departure = np.zeros_like(time)
+    for edge, before, after in edges:
+        units = sum(w for w, a, b in zip(model.WEIGHTS, stimulus.thermometer(before), stimulus.thermometer(after))
+                    if a != b) / 255
+        start, end = model.level(before), model.level(after)
+        kick = (blocks[f"kick_{name}_level"] * (end ** 2 - start ** 2) + blocks[f"kick_{name}_direction"] * (end - start)
+                + blocks[f"kick_{name}_units"] * units)
+        late = time >= edge
+        departure[late] += kick * np.exp(-(time[late] - edge) / blocks[f"tau_{name}"])
+    return departure
+
+
+def modelled_switching(blocks, feedthrough=0.0, lines=False):
+    """Output currents of the model's own equations for the switching codes, with a clock feedthrough bump, and
+    VBP and VCASC with a spike at each edge when lines is set."""
+    codes = stimulus.SWITCHING_CODES
+    time = np.arange(0, (len(codes) + 1.5) * stimulus.PERIOD, 20e-12)
     unit = 4.7e-6
+    delays = [blocks[f"t_switch_{knot}"] for knot in range(3)]
     outputs = {True: np.zeros_like(time), False: np.zeros_like(time)}
-    previous = stimulus.thermometer(stimulus.SWITCHING_CODES[0])
+    previous = stimulus.thermometer(codes[0])
     for side in outputs:
         outputs[side] += sum(w * unit for w, bit in zip(model.WEIGHTS, previous) if bit == side)
-    for index in range(1, len(stimulus.SWITCHING_CODES)):
+    edges = []
+    for index in range(1, len(codes)):
+        bits = stimulus.thermometer(codes[index])
         edge = stimulus.record_start(index)
-        bits = stimulus.thermometer(stimulus.SWITCHING_CODES[index])
-        after = time >= edge + blocks["t_switch"]
-        shape = np.exp(-(time[after] - edge - blocks["t_switch"]) / blocks["tau_settle"])
+        bump = (time >= edge) & (time < edge + 1e-9)
+        for side in outputs:
+            outputs[side][bump] += feedthrough
+        if bits == previous:
+            continue
+        midway = (model.level(codes[index - 1]) + model.level(codes[index])) / 2
+        switched = edge + np.interp(midway, KNOTS, delays)
+        edges.append((switched, codes[index - 1], codes[index]))
+        after = time >= switched
+        shape = np.exp(-(time[after] - switched) / blocks["tau_settle"])
         for cell in range(20):
             if bits[cell] == previous[cell]:
                 continue
             weight = model.WEIGHTS[cell]
             for side in outputs:
                 sign = 1 if bits[cell] == side else -1
-                charge = blocks[f"q_{'on' if bits[cell] == side else 'off'}_{weight}"]
+                kind = "on" if bits[cell] == side else "off"
+                table = [blocks[f"q_{kind}_{weight}_{knot}"] for knot in range(3)]
+                charge = np.interp(midway if side else -midway, KNOTS, table)
                 outputs[side][after] += sign * weight * unit * (1 - shape) + charge / blocks["tau_settle"] * shape
-        bump = (time >= edge) & (time < edge + 1e-9)
-        for side in outputs:
-            outputs[side][bump] += feedthrough
         previous = bits
-    return time, outputs[True], outputs[False]
+    if not lines:
+        return time, outputs[True], outputs[False]
+    departures = [line_departures(time, edges, blocks, name) for name in model.LINES]
+    scale = 1 + sum(blocks[f"gain_{name}"] * departure for name, departure in zip(model.LINES, departures))
+    spikes = sum(np.where((time >= edge) & (time < edge + 2e-9), 3e-3, 0.0) for edge, _, _ in edges)
+    return (time, outputs[True] * scale, outputs[False] * scale,
+            (1.2 + departures[0] + spikes, 0.9 + departures[1] + spikes))
 
 
 # The largest cell carries no glitch here, because its glitch would move the 50 % point that sets t_switch
-BLOCKS = {"t_switch": 1.7e-9, "tau_settle": 1.25e-9, "q_on_16": 0.0, "q_on_4": 1e-15, "q_on_2": -0.5e-15,
-          "q_on_1": 0.3e-15, "q_off_16": 0.0, "q_off_4": -0.8e-15, "q_off_2": 0.6e-15, "q_off_1": -0.2e-15}
+CHARGES = {"on_4": (1e-15, 0.6e-15, 0.2e-15), "on_2": (-0.5e-15, -0.3e-15, -0.5e-15), "on_1": (0.3e-15, 0.2e-15, 0),
+           "off_4": (-0.8e-15, -0.5e-15, -0.4e-15), "off_2": (0.6e-15, 0.4e-15, 0.6e-15),
+           "off_1": (-0.2e-15, 0, 0.1e-15), "on_16": (0, 0, 0), "off_16": (0, 0, 0)}
+BLOCKS = {"tau_settle": 1.25e-9, "t_switch_0": 1.6e-9, "t_switch_1": 1.7e-9, "t_switch_2": 1.9e-9}
+BLOCKS |= {f"q_{key}_{knot}": values[knot] for key, values in CHARGES.items() for knot in range(3)}
+LINE_BLOCKS = {"tau_vbp": 12e-9, "tau_vcasc": 23e-9, "gain_vbp": -8.0, "gain_vcasc": -0.4,
+               "kick_vbp_level": -0.2e-3, "kick_vbp_direction": 0.05e-3, "kick_vbp_units": -0.1e-3,
+               "kick_vcasc_level": -3e-3, "kick_vcasc_direction": 0.5e-3, "kick_vcasc_units": -1e-3}
+
+
+def assert_blocks(found, expected, charge=0.1e-15):
+    assert found["tau_settle"] == pytest.approx(expected["tau_settle"], rel=0.02)
+    for knot in range(3):
+        assert found[f"t_switch_{knot}"] == pytest.approx(expected[f"t_switch_{knot}"], abs=20e-12)
+        assert found[f"level_{knot}"] == pytest.approx(KNOTS[knot])
+    for key in expected:
+        if key.startswith("q_"):
+            assert found[key] == pytest.approx(expected[key], abs=charge), key
 
 
 @pytest.mark.parametrize("feedthrough", [0.0, 2e-6])
 def test_switching_recovers_the_models_own_blocks(feedthrough):
     time, positive, negative = modelled_switching(BLOCKS, feedthrough)
     found = model.switching(time, positive, negative)
-    assert found["tau_settle"] == pytest.approx(BLOCKS["tau_settle"], rel=0.02)
-    assert found["t_switch"] == pytest.approx(BLOCKS["t_switch"], abs=20e-12)
-    for key in BLOCKS:
-        if key.startswith("q_"):
-            assert found[key] == pytest.approx(BLOCKS[key], abs=0.1e-15), key
+    assert_blocks(found, BLOCKS)
+    assert found["gain_vbp"] == 0 and found["kick_vcasc_units"] == 0
+
+
+def test_switching_recovers_the_bias_lines():
+    blocks = BLOCKS | LINE_BLOCKS
+    time, positive, negative, lines = modelled_switching(blocks, lines=True)
+    found = model.switching(time, positive, negative, lines)
+    for name in model.LINES:
+        assert found[f"tau_{name}"] == pytest.approx(blocks[f"tau_{name}"], rel=0.02)
+        assert found[f"gain_{name}"] == pytest.approx(blocks[f"gain_{name}"], rel=0.05)
+        for term in model.KICK_TERMS:
+            key = f"kick_{name}_{term}"
+            assert found[key] == pytest.approx(blocks[key], rel=0.02, abs=1e-6), key
+    assert_blocks(found, blocks, charge=0.15e-15)
+
+
+def test_code_steps_put_each_single_cell_step_at_its_level():
+    knots, steps = model.code_steps()
+    assert knots == pytest.approx(KNOTS)
+    jumps = [step for step in steps if step["weight"] is None]
+    assert len(jumps) == 2 and all(step["knot"] is None for step in jumps)
+    assert {step["knot"] for step in steps if step["weight"]} == {0, 1, 2}
 
 
 def test_switching_refuses_codes_that_miss_a_weight():
     time, positive, negative = modelled_switching(BLOCKS)
     codes = list(stimulus.SWITCHING_CODES)
-    codes[8] = 127
+    codes[7] = codes[6]
     with pytest.raises(MeasureError, match="each weight"):
-        model.switching(time, positive, negative, codes)
+        model.switching(time, positive, negative, codes=codes)
 
 
 def test_switching_refuses_a_flat_output():
-    time = np.linspace(0, 700e-9, 7001)
+    time = np.linspace(0, 1.6e-6, 16001)
     with pytest.raises(MeasureError):
         model.switching(time, np.full_like(time, 1e-4), np.full_like(time, 1e-4))
 
@@ -208,9 +276,12 @@ def test_model_levels_at_the_settled_samples():
 
 def test_parameter_lines_hold_the_models_keys_once():
     source = (ROOT / "model/stadac_model.sv").read_text()
-    scalars = re.findall(r'"(\w+)"', re.search(r"string scalars \[13\] = '\{(.*?)\};", source, re.S).group(1))
+    scalars = re.findall(r'"(\w+)"', re.search(r"string scalars \[SCALARS\] = '\{(.*?)\};", source, re.S).group(1))
     keys = set(scalars) | {f"{kind}_cell_{cell}" for kind in "ig" for cell in range(20)}
-    blocks = dict.fromkeys(BLOCKS, 1e-15) | {"t_wake_delay": 1e-7, "tau_wake": 1e-7}
+    keys |= {f"{name}_{knot}" for name in ("level", "t_switch") for knot in range(3)}
+    keys |= {f"q_{kind}_{weight}_{knot}" for kind in ("on", "off") for weight in (16, 4, 2, 1) for knot in range(3)}
+    assert len(keys) == 84
+    blocks = model.switching(*modelled_switching(BLOCKS)) | {"t_wake_delay": 1e-7, "tau_wake": 1e-7}
     lines = model.parameter_lines(blocks, np.full(20, 1e-5), np.full(20, 1e-8)).splitlines()
     written = [line.split()[0] for line in lines]
     assert sorted(written) == sorted(keys) and len(written) == len(set(written))
@@ -219,7 +290,7 @@ def test_parameter_lines_hold_the_models_keys_once():
 
 def test_parameter_lines_refuse_a_missing_block():
     with pytest.raises(KeyError):
-        model.parameter_lines({"t_switch": 1e-9}, np.zeros(20), np.zeros(20))
+        model.parameter_lines({"t_switch_0": 1e-9}, np.zeros(20), np.zeros(20))
 
 
 def test_assemble_puts_the_header_after_the_title(tmp_path):
@@ -272,20 +343,22 @@ def test_switching_sources_are_zero_in_the_sweep():
 
 
 def test_transient_parts_split_at_the_switching_start(tmp_path):
-    time = np.arange(0, stimulus.SWITCHING_START + 0.7e-6, 1e-9)
+    time = np.arange(0, stimulus.SWITCHING_START + 1.6e-6, 1e-9)
     path = tmp_path / "steps.txt"
-    np.savetxt(path, np.column_stack([time, 0.3 + 0 * time, time, 0.2 + 0 * time, time, 0 * time]))
-    (woken_time, total), (switch_time, positive, negative) = model.transient_parts(path)
+    np.savetxt(path, np.column_stack([time, 0.3 + 0 * time, time, 0.2 + 0 * time, time, 0 * time,
+                                      time, 1.2 + 0 * time, time, 0.9 + 0 * time]))
+    (woken_time, total), (switch_time, positive, negative, (vbp, vcasc)) = model.transient_parts(path)
     assert woken_time[-1] < stimulus.SWITCHING_START
     assert total == pytest.approx((0.5 / model.LOAD_OHMS) * np.ones_like(total))
     assert switch_time[0] == pytest.approx(-stimulus.PERIOD)
     assert positive[0] == pytest.approx(0.3 / model.LOAD_OHMS)
+    assert vbp[0] == pytest.approx(1.2) and vcasc[-1] == pytest.approx(0.9)
 
 
 def test_transient_parts_refuse_a_short_run(tmp_path):
     time = np.arange(0, stimulus.SWITCHING_START + 0.2e-6, 1e-9)
     path = tmp_path / "steps.txt"
-    np.savetxt(path, np.column_stack([time, 0 * time, time, 0 * time, time, 0 * time]))
+    np.savetxt(path, np.column_stack([time, 0 * time, time, 0 * time, time, 0 * time, time, 0 * time, time, 0 * time]))
     with pytest.raises(MeasureError, match="ends before"):
         model.transient_parts(path)
 

@@ -85,7 +85,7 @@ model-check: build
 	@test -n "$(CHECK_CORNER)" || { echo "CORNER must be tt, ss, ff or a corner's name"; exit 2; }
 	rm -rf build/model-check/$(CHECK_CORNER)
 	@mkdir -p build/model-check
-	signoff sim signoff/stadac.toml sine model --corner $(CHECK_CORNER) $(AT) -j 2 --out build/model-check/$(CHECK_CORNER) \
+	signoff sim signoff/stadac.toml sine model --corner $(CHECK_CORNER) $(AT) --samples 0 -j 2 --out build/model-check/$(CHECK_CORNER) \
 		| tee build/model-check/$(CHECK_CORNER).log
 	$(PYTHON) -m stadac_measure.model compare build/model-check/$(CHECK_CORNER)
 

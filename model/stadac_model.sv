@@ -202,7 +202,8 @@ module stadac_model #(
 
     // SETTLING AND GLITCH
     // After a switching at ts each output follows I = target + (start - target + Q / tau) exp(-(t - ts) / tau),
-    // which is the first-order step plus the glitch charge Q as an impulse through the same pole
+    // which is the first-order step plus the glitch charge Q as an impulse through the same pole, times the bias
+    // lines' scaling
     real switched_at = 0;
     real start_p = 0, start_n = 0;
     real target_p = 0, target_n = 0;
@@ -315,11 +316,14 @@ module stadac_model #(
     endfunction
 
     always begin
-        real now, last;
+        real now, last, factor;
         now = $realtime * 1e-9;
         last = now - STEP_NS * 1e-9;
-        ioutp = bias(now) * scale(now) * mean(1'b1, last, now);
-        ioutn = bias(now) * scale(now) * mean(1'b0, last, now);
+        factor = bias(now);
+        if (factor > 0)
+            factor *= scale(now);
+        ioutp = factor * mean(1'b1, last, now);
+        ioutn = factor * mean(1'b0, last, now);
         #(STEP_NS);
     end
 

@@ -21,7 +21,7 @@ MODEL_SINE_CYCLES = 469   # coherent, 2.2900 MHz at 20 MS/s
 MODEL_LEAD = 120          # periods for the model's wake-up before the ramp
 MODEL_WRAP = 16           # sine codes played ahead of the record, so that it starts as it ends
 SWITCHING_LEVELS = (127, 223, 31)   # codes at which the model bench switches one cell of each weight both ways
-SWITCHING_START = 4.2e-6  # the model bench's switching codes start here, the wake-up settled at every corner
+SWITCHING_START = 3.7e-6  # the model bench's switching codes start here, the wake-up settled at every corner
 WAKE_FALL = 1.2e-6        # power-down falls in the model bench's transient
 
 

@@ -155,7 +155,7 @@ let high = v(dvdd)[0]
 alter @vpd[dc] = high
 option reltol=1e-3 gmin=1e-12
 set xtrtol=7
-tran 10n 5.175u
+tran 10n 5.2u
 wrdata steps.txt v(ioutp) v(ioutn) v(pd) v(xdut.vbp) v(xdut.vcasc)
 rusage totiter totaltime
 .endc

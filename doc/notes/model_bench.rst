@@ -11,19 +11,56 @@ writes that file for each seed from one ngspice run of the macro's core at the s
   model while the transistors' transfer curve moves (design review R6). A straight line of each cell's current
   against the output voltage it sees gives ``i_cell`` and ``g_cell``.
 - a transient that starts in power-down and releases it at 1.2 us, which gives ``t_wake_delay`` and ``tau_wake``,
-  and from 4.2 us turns one cell of each weight on and off once. The largest cell's 50 % and 10 % points give
-  ``t_switch`` and ``tau_settle``, and the area beyond the model's first-order step gives the glitch charge of each
-  weight, less the area of a quiet period.
+  and from 3.7 us switches one cell of each weight on and off at codes 127, 223 and 31 in turn, with a jump of 96
+  and one of 192 codes between them and a quiet period at the end. It saves the outputs, VBP and VCASC.
 
 The transient drives the driver inputs through sources in series with the sweep's, which are zero in the sweep, so
 it needs no clock and no retiming flip-flop. ``t_switch`` therefore runs from the driver inputs' edge and leaves out
 the flip-flop's clock-to-output delay, about 0.87 ns at ss_cold (1.69 ns from the clock edge in an earlier run with
 the flip-flops, 0.82 ns without them). Neither printed figure depends on a fixed delay.
 
-Icarus then plays the decoder's RTL and the model through the 256 codes as a ramp and through a 4096-sample,
-2.29 MHz full-scale sine at 20 MS/s. The bench prints ``inl_diff_lsb``, the largest code-by-code difference between
-the model's endpoint INL and the transistors' on the same seed, and ``sfdr_dbc`` of the model's sine. It also prints
-the transistors' INL and DNL, full scale, the block results and the CPU time of each run.
+Icarus then plays the decoder's RTL and the model through the 256 codes as a ramp, through a 4096-sample, 2.29 MHz
+full-scale sine at 20 MS/s, and through the sine bench's own 512-sample record with its lead. The bench prints
+``inl_diff_lsb``, the largest code-by-code difference between the model's endpoint INL and the transistors' on the
+same seed, ``sfdr_dbc`` of the long sine, and ``sine_sfdr_dbc`` and ``sine_h3_dbc`` of the short one, taken from the
+same instants as the sine bench's own figure. It also prints the transistors' INL and DNL, full scale, some block
+results and the CPU time of each run.
+
+Transition terms
+----------------
+
+Levels are differential, (IOUTP - IOUTN) over full scale, from -1 to 1. The model holds three kinds of transition
+term, each read from the transient of the same run:
+
+- a switching delay ``t_switch`` and a glitch charge into each output, ``q_on`` for the output a cell turns to and
+  ``q_off`` for the one it leaves, by weight, at three level knots (``level_0`` to ``level_2``, the levels of codes
+  31, 127 and 223). The model takes straight lines between the knots and holds the outer values beyond them. A
+  switching's delay is read at the level halfway through it, and a charge at the level of the output it flows into,
+  the other output's level being its negative.
+- VBP and VCASC as first-order states. At each switching a line jumps by ``kick_level`` times the change of the level
+  squared, plus ``kick_direction`` times the change of level, plus ``kick_units`` times the units switched over 255.
+  It then decays with ``tau_vbp`` or ``tau_vcasc``, and every cell's current is scaled by one plus ``gain_vbp`` and
+  ``gain_vcasc`` times the lines' departures. The level term follows from the on cells' common nodes, which move with
+  their outputs and reach the cascodes' gates through their gate-drain capacitance.
+- one ``tau_settle`` for the first-order settling of both outputs, as before.
+
+The bench fits these in order:
+
+1. ``tau_settle`` from the largest cells' 50 % and 10 % points over all levels, and the three ``t_switch`` knot values
+   that best give the 50 % points at each step's midway level.
+2. For each line, ``tau`` by a search and the three kick terms and the settled level by least squares, over the
+   switching part of the run. Each driver edge is left out up to 5 ns after its switching, where the line follows
+   the common nodes' dip for a nanosecond or two, which the model does not hold.
+3. The two gains by least squares on the sum of the output currents, from 10 ns after each switching to the next
+   edge, each period with its own settled current. The sum carries no code step, so it holds the lines' scaling of
+   the whole array.
+4. The outputs divided by the fitted scaling, then ``t_switch`` again, and each glitch charge as the area beyond the
+   model's delayed first-order step less that of the quiet period, fitted to the knots over the steps of each weight.
+
+Each model update is the mean of the output over the 3.125 ns step that it ends, not its value at that instant. With
+instantaneous values the record kept a glitch of about 1.3 ns only in part, by how its start fell on the grid, so a
+shift of the switching delay by 0.9 ns moved the model's third harmonic at ss_cold from -64.5 to -61.0 dBc. With
+the means it moves from -60.8 to -60.3 dBc. The record lags by half a step for that, which is a pure delay.
 
 Figures
 -------

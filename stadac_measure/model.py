@@ -119,7 +119,8 @@ def level(code):
 
 
 def code_steps(codes=stimulus.SWITCHING_CODES, levels=stimulus.SWITCHING_LEVELS):
-    """Each change of code: its index, the cells that move, the way they go, the levels and the knot it belongs to.
+    """Each change of code: its index, the weight of a lone moving cell, the way it goes, the levels, the units
+    switched and the knot it belongs to.
 
     A step of one cell belongs to the level knot nearest its midway level, and a jump between knots to none.
     The knots are the levels of the codes about which single cells switch.

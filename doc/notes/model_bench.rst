@@ -124,3 +124,106 @@ difference of 0.0014 LSB (seed 13) and a model SFDR of 66.36 dBc (seed 7). ``sig
 --only faults`` then reran model_inl on the copy with the crossed gates in 23 minutes of wall time, two runs at a
 time and 41.6 CPU minutes, against 44 minutes and 89 CPU minutes in the CI run. All 30 seeds failed, from 8.04 to
 8.19 LSB. That command's own clean pass of the whole specification was stopped unfinished.
+
+Figures with the transition terms
+---------------------------------
+
+``signoff sim signoff/stadac.toml model --corner ss_cold --samples 2`` (seeds 1 and 2 and the nominal device,
+extracted array, other blocks schematic), on commit 9bb4c93 before the terms and on commit 0a81712 with them:
+
+==========================  ============================  ============================
+figure                      9bb4c93 nominal / 1 / 2       0a81712 nominal / 1 / 2
+==========================  ============================  ============================
+``inl_diff_lsb``            0.0010 / 0.0014 / 0.0013      0.0010 / 0.0014 / 0.0013
+``sfdr_dbc``, dBc           67.22 / 67.25 / 67.27         64.97 / 64.56 / 63.70
+``sine_sfdr_dbc``, dBc      not printed                   60.80 / 60.56 / 59.98
+==========================  ============================  ============================
+
+The ramp is played one code a period, so the lines' departures are still in its samples. They move the INL
+difference by about 0.004 LSB at tt (0.0046 LSB with the gains, 0.0002 LSB with them set to zero in a hand
+replay of the same block results). On a copy of commit 6e4b89f (the same bench) with the planted crossed-gates
+fault applied, ``signoff sim signoff/stadac.toml model --corner ss_cold --samples 0`` gave ``inl_diff_lsb`` of
+8.13 LSB, so model_inl_nominal still fails.
+
+Block results of the nominal device (``model.par`` of the runs of the table below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``tau_settle``
+     - 1.225 ns
+     - 1.287 ns
+     - 1.186 ns
+   * - ``t_switch`` at levels -0.76, 0, 0.75
+     - 1.015, 1.121, 1.120 ns
+     - 0.960, 0.994, 1.014 ns
+     - 1.028, 1.162, 1.168 ns
+   * - ``q_on_16`` at the three levels
+     - 12.4, -6.1, -19.0 fC
+     - 12.8, -4.5, -17.9 fC
+     - 16.4, -6.9, -25.6 fC
+   * - ``q_off_16`` at the three levels
+     - -5.8, -8.7, -2.9 fC
+     - -4.0, -6.1, -2.1 fC
+     - -5.4, -8.9, -2.8 fC
+   * - ``tau_vbp``, ``tau_vcasc``
+     - 12.9, 54.2 ns
+     - 14.7, 74.8 ns
+     - 13.0, 61.5 ns
+   * - ``gain_vbp``, ``gain_vcasc``
+     - -3.38, 1.34 /V
+     - -4.76, 0.05 /V
+     - -3.07, 1.31 /V
+   * - ``kick_vbp`` level, direction, units
+     - 0.287, -0.052, 0.078 mV
+     - 0.288, -0.045, 0.116 mV
+     - 0.326, -0.053, 0.057 mV
+   * - ``kick_vcasc`` level, direction, units
+     - 0.396, 0.107, 0.659 mV
+     - 0.619, 0.176, 1.144 mV
+     - 0.569, 0.106, 0.640 mV
+
+``gain_vbp`` is of the order of the 0.8 % a mV seen in the macro. ``gain_vcasc`` is poorly fixed, because both lines
+are kicked by nearly the same terms and differ only in their decay, and it weighs little: in hand replays with both
+gains set to zero the short sine's third harmonic moved by 0.1 dB at ss_cold and 0.4 dB at tt. The glitch charge of
+the largest cell into the output it turns to falls by about 30 to 40 fC from the low knot to the high one, which is
+what now sets the model's third harmonic.
+
+Model against the sine bench
+----------------------------
+
+``make model-check CORNER=...`` runs the sine bench and the model bench on the nominal device at one corner, from
+the same netlist, and ``python3 -m stadac_measure.model compare`` prints both SFDRs and third harmonics of the same
+512-sample record and their differences. The targets are 1 dB on SFDR and 1.5 dB on the third harmonic. We ran the
+sine bench (``signoff sim signoff/stadac.toml sine --corner C``, 27 to 29 CPU minutes each) on commit 9bb4c93 and
+the model bench with ``--samples 0`` on commit 0a81712, whose circuit is the same, and compared the two folders.
+The third harmonic is the largest spur of every record here, so each SFDR is minus its third harmonic.
+
+=========  =================  ===========  ==========  ========
+corner     transistors, dBc   model, dBc   model less  targets
+=========  =================  ===========  ==========  ========
+tt         62.69              59.63        -3.06       missed
+ss_cold    61.49              60.80        -0.69       met
+ff_hot     62.76              58.25        -4.51       missed
+=========  =================  ===========  ==========  ========
+
+What was tried:
+
+- The first form of these terms sampled the model at each 3.125 ns update instead of taking the step's mean. It gave
+  63.04, 63.17 and 61.77 dBc (third harmonics -63.04, -64.50 and -61.77 dBc), so tt and ff_hot within their targets
+  and ss_cold 1.7 dB high. That agreement came from the grid, which kept each glitch in part (see above).
+- In hand replays of the ss_cold block results, the charges set to zero gave 62.21 dBc with the third harmonic at
+  -67.37 dBc, and the gains set to zero 60.86 dBc. At tt, flat charge tables at their middle values gave a third
+  harmonic of -67.2 dBc. So the bias lines weigh little and the level dependence of the glitch charge sets the result.
+- We fitted the dynamic error of each period of the record (its mean less its settled sample, in LSB) to the code
+  step and its magnitude times powers of the level. The term that goes with the magnitude of the step times the
+  level, which the level-dependent charge gives, was -2.1, -2.5 and -2.2 x 1e-3 LSB a code in the transistors' sine
+  (tt, ss_cold, ff_hot) and -3.0, -2.8 and -3.6 x 1e-3 LSB a code in the model's. The single-cell steps of the
+  model bench therefore show 1.1 to 1.6 times the level dependence that the sine's steps have. The model bench
+  drives the driver inputs from ideal 300 ps edges through 1 kOhm, while the sine bench drives them from the
+  retiming flip-flops, and the gate crossing sets the glitch (see the note on dynamic linearity), so the next step
+  is to read the charge tables with the flip-flops in the transient, or from steps of several cells.

@@ -222,8 +222,14 @@ What was tried:
 - We fitted the dynamic error of each period of the record (its mean less its settled sample, in LSB) to the code
   step and its magnitude times powers of the level. The term that goes with the magnitude of the step times the
   level, which the level-dependent charge gives, was -2.1, -2.5 and -2.2 x 1e-3 LSB a code in the transistors' sine
-  (tt, ss_cold, ff_hot) and -3.0, -2.8 and -3.6 x 1e-3 LSB a code in the model's. The single-cell steps of the
+  (tt, ss_cold, ff_hot) and -3.0, -2.8 and -3.6 x 1e-3 LSB a code in the model's (hand replays of an earlier run
+  of the same bench, with switching from 4.2 us). The single-cell steps of the
   model bench therefore show 1.1 to 1.6 times the level dependence that the sine's steps have. The model bench
   drives the driver inputs from ideal 300 ps edges through 1 kOhm, while the sine bench drives them from the
-  retiming flip-flops, and the gate crossing sets the glitch (see the note on dynamic linearity), so the next step
-  is to read the charge tables with the flip-flops in the transient, or from steps of several cells.
+  retiming flip-flops, and the gate crossing sets the glitch (see the note on dynamic linearity), so the charge tables
+  could also be read with the flip-flops in the transient.
+- The two jumps of the switching run (127 to 223 and 223 to 31) are not held by the single-cell tables. Read in
+  the same way as a single cell's charge, the jump from 223 to 31 left -155.6 fC in IOUTP and 10.5 fC in IOUTN at
+  tt, where the sum of its cells' table values gives -103.9 and -74.8 fC, and the other corners differ as much
+  (a hand analysis of the runs above). So a step of many cells does not glitch as the sum of single cells, and
+  charge tables read from steps of several cells at each level are the first thing to try.

@@ -231,5 +231,8 @@ What was tried:
 - The two jumps of the switching run (127 to 223 and 223 to 31) are not held by the single-cell tables. Read in
   the same way as a single cell's charge, the jump from 223 to 31 left -155.6 fC in IOUTP and 10.5 fC in IOUTN at
   tt, where the sum of its cells' table values gives -103.9 and -74.8 fC, and the other corners differ as much
-  (a hand analysis of the runs above). So a step of many cells does not glitch as the sum of single cells, and
-  charge tables read from steps of several cells at each level are the first thing to try.
+  (a hand analysis of the runs above). So a step of many cells does not glitch as the sum of single cells.
+- A hand run of the same bench at tt with steps of two weight-16 cells in place of the single-cell groups (codes
+  127 to 159, 95 and back, 208 to 240, 176 and back, 47 to 79, 15 and back) gave charges a cell that scatter by
+  several fC about the single-cell tables at the same levels, with no clear trend. Tables fitted to them for the
+  weight-16 cells gave 59.38 dBc at tt, no closer than 59.63. The cause of the miss at tt and ff_hot is open.

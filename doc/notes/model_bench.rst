@@ -202,6 +202,8 @@ the same netlist, and ``python3 -m stadac_measure.model compare`` prints both SF
 sine bench (``signoff sim signoff/stadac.toml sine --corner C``, 27 to 29 CPU minutes each) on commit 9bb4c93 and
 the model bench with ``--samples 0`` on commit 0a81712, whose circuit is the same, and compared the two folders.
 The third harmonic is the largest spur of every record here, so each SFDR is minus its third harmonic.
+``make model-check CORNER=tt`` itself, on commit ea85387 (switching codes from 4.2 us), gave 62.69 and 59.42 dBc
+and a difference of -3.27 dB, in 31.2 CPU minutes for both benches.
 
 =========  =================  ===========  ==========  ========
 corner     transistors, dBc   model, dBc   model less  targets

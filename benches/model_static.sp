@@ -157,6 +157,6 @@ option reltol=1e-3 gmin=1e-12
 set xtrtol=7
 tran 10n 5.2u
 wrdata steps.txt v(ioutp) v(ioutn) v(pd) v(xdut.vbp) v(xdut.vcasc)
-rusage totiter totaltime
+rusage totiter totalcputime
 .endc
 .end

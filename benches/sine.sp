@@ -21,6 +21,9 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 
 .control
 set num_threads=1
+* The decoder's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit. A trtol of 3 takes 18 %
+* fewer time points for SFDR within 0.02 dB; 7 moved it by 0.16 dB.
+set xtrtol=3
 save v(ioutp) v(ioutn)
 tran 5n 26177n
 wrdata out.txt v(ioutp) v(ioutn)

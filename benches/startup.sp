@@ -32,7 +32,11 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 
 .control
 set num_threads=1
+* The decoder's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit. Its default of 7 takes
+* 30 % fewer time points for the same start-up within 0.001 us.
+set xtrtol=7
 save v(ioutp) v(ioutn) v(avdd)
+* The run ends 3.5 us after the supplies settle, past the 3 us row
 tran 5n 4.6u
 wrdata out.txt v(ioutp) v(ioutn) v(avdd)
 .endc

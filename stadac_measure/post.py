@@ -22,6 +22,7 @@ from .waves import read_wrdata
 
 LOAD_OHMS = 500.0
 SETTLE_BAND_LSB = 0.5
+SETTLE_RECORD = 3.5e-6    # run length after power-down falls or the supplies settle, past the 3 us rows
 
 
 def worst(values):
@@ -193,6 +194,9 @@ def final_level(time, value):
 
 def settle_from(time, value, start):
     """Settling of the final level within half an LSB, the final level being code 255 on IOUTP."""
+    if time[-1] - start < SETTLE_RECORD - 10e-9:
+        raise MeasureError(f"the run ends {(time[-1] - start) * 1e6:.2f} us after the start, "
+                           f"short of {SETTLE_RECORD * 1e6:.1f} us")
     final = final_level(time, value)
     return settling_time(time, value, start, final, SETTLE_BAND_LSB * final / 255)
 

@@ -510,3 +510,35 @@ def test_wakeup_refuses_a_dead_output(tmp_path):
     write_wakeup(tmp_path, final=0.0)
     with pytest.raises(MeasureError):
         post.wakeup(tmp_path)
+
+
+def test_wakeup_refuses_a_run_that_ends_early(tmp_path):
+    write_wakeup(tmp_path)
+    for name in ("out.txt", "vbp.txt"):
+        rows = (tmp_path / name).read_text().splitlines()
+        (tmp_path / name).write_text("\n".join(row for row in rows if float(row.split()[0]) <= 4.2e-6) + "\n")
+    with pytest.raises(MeasureError, match="short of 3.5 us"):
+        post.wakeup(tmp_path)
+
+
+# START-UP
+
+def write_startup(folder, stop=4.6e-6):
+    """Supplies ramp from 0.1 us to 1.1 us; IOUTP follows from 1.2 us with a 0.1 us time constant."""
+    time = np.linspace(0, stop, int(round(stop / 1e-10)) + 1)
+    supply = 1.8 * np.clip((time - 0.1e-6) / 1e-6, 0, 1)
+    positive = 0.5 * np.where(time < 1.2e-6, 0.0, 1 - np.exp(-(time - 1.2e-6) / 0.1e-6))
+    rows = [f"{t} {p} {t} {0.5 - p} {t} {v}" for t, p, v in zip(time, positive, supply)]
+    (folder / "out.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_startup_settles_from_the_supplies_reaching_their_level(tmp_path):
+    write_startup(tmp_path)
+    expected = 0.1e-6 + 0.1e-6 * math.log(255 / 0.5)
+    assert post.startup(tmp_path)["t_start_us"] == pytest.approx(expected * 1e6, abs=2e-3)
+
+
+def test_startup_refuses_a_run_that_ends_early(tmp_path):
+    write_startup(tmp_path, stop=4.0e-6)
+    with pytest.raises(MeasureError, match="short of 3.5 us"):
+        post.startup(tmp_path)

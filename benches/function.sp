@@ -21,8 +21,8 @@ xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 .control
 set num_threads=1
 * The decoder's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit. A trtol of 3 takes 27 %
-* fewer time points with settled samples within 0.001 LSB. At 7 the switch currents' least sum fell by half or more at
-* the slow corners, because the edges are coarser.
+* fewer time points with the largest error within 0.002 LSB. At 7 the switch currents' least sum fell by half or
+* more at the slow corners, because the edges are coarser.
 set xtrtol=3
 * The array's drawn units carry no label to probe, so the reference cell's first unit, of the array's geometry
 * on the same lines, gives the unit's Vdsat.

@@ -178,8 +178,13 @@ findings follow, with the plan's under P.
      - The model has one switching delay, one settling time, glitch charge by weight and no bias-line state, so its
        stretch SFDR cannot see what limits the transistors.
      - serious
-     - Open, for the next piece of work on the model.
-     - ``model_transitions`` in signoff/pending.
+     - The model holds VBP and VCASC as first-order states kicked at each switching (by the change of level, its
+       square and the units switched), and switching delay and glitch charge at three output levels, all read from
+       the model bench's own transient. Its 512-sample sine is within 1 dB of the transistors' at ss_cold
+       (-0.69 dB) but 3.06 dB under at tt and 4.51 dB under at ff_hot, because the single-cell steps carry more
+       level dependence of the glitch charge than the sine's steps (see the note on the model bench). Open.
+     - ``make model-check`` at tt, ss_cold and ff_hot, in the note on the model bench; ``model_transitions`` in
+       signoff/pending.
    * - R21
      - The transistor sine ran at tt on the nominal device only.
      - serious

@@ -233,7 +233,7 @@ its 8 cores, so the accepted points are the fairer measure.
      - 154 s, 4014
      - t_start_us 0.5779 / 0.5779
    * - sine, tt
-     - 1607 s, 41532
+     - 1607 s, 41532 (1773 s as a hand copy beside the run after)
      - 1527 s, 33898 (1260 s as a hand copy at a lower load)
      - sfdr_dbc 62.69 / 62.70
 

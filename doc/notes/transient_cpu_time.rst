@@ -99,7 +99,8 @@ the landed driver put back took 1427 CPU seconds (23.8 minutes) for 56.86 dBc, a
 ``.ci/run`` of commit 44df053 took 1555 s of wall time with eight runs beside it, for the same 56.86 dBc. So the
 sine took 20.7 CPU minutes on the landed circuit, just over the aim of 20, and takes 23.8 on the final one. Where the
 extra time of the final circuit goes was not profiled. ``make corners CORNER=ss VDD=1.62 T=-40`` took 27.4 minutes with six other simulations beside it. The sine's
-``minutes`` of 60 keeps twice the longest of these.
+``minutes`` was 60 then, twice the longest of these. It is 90 now, because the sine ran past 60 minutes of wall time
+with other sines beside it (see signoff/stadac.toml).
 
 Truncation tolerance of the decoder's bridges
 ---------------------------------------------

@@ -132,6 +132,7 @@ make corners CORNER=ss VDD=1.62 T=-40         # the same bench at one corner
 make mc CORNER=ss VDD=1.62 T=-40 SEEDS=30     # static sweep for each fixed seed, worst endpoint INL and DNL
 make array CORNER=ss VDD=1.62 T=-40           # draw the array, DRC, LVS and extraction, then static on it
 make model CORNER=ss VDD=1.62 T=-40 SEEDS=30  # model against the transistors on each seed, INL difference and SFDR
+make model-check CORNER=tt                     # the sine bench against the model's copy of its record, nominal device
 make logic                                    # the decoder's Icarus benches and reset test, then make flow
 make flow                                     # the decoder through the stock OpenROAD flow, then its SPICE netlist
 make datasheet                                # plots and doc/datasheet.md from the runs under build/signoff

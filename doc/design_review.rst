@@ -200,9 +200,9 @@ findings follow, with the plan's under P.
    * - R23
      - The crossed-gates fault reran the model row's 30 seeds, 12.7 of CI's 49.9 minutes.
      - serious
-     - The fault aims at ``model_inl_nominal``, one run at ss_cold. The CPU budget as a whole is the next piece of
-       work.
-     - ``crossed_gates`` in CI; ``ci_time`` in signoff/pending.
+     - The fault aims at ``model_inl_nominal``, one run at ss_cold: 1.2 minutes in the two-core CI run of commit
+       edd2fa7, with 2.0 minutes for all four planted faults.
+     - ``crossed_gates`` in CI; the run time of each item, which ``.ci/run`` prints (doc/ci_time.rst).
    * - R24
      - The ci_time row gave an earlier run's figures.
      - minor
@@ -224,8 +224,13 @@ findings follow, with the plan's under P.
    * - P1
      - CI's CPU time is over its budget before any new block.
      - serious
-     - Open, for the work on CI's time.
-     - ``ci_time`` in signoff/pending.
+     - Where each transient's time goes was profiled. The decoder's XSPICE bridges cut ngspice's truncation
+       tolerance to 1 for the whole circuit, and the decks set it back (``xtrtol`` 3 or 7, each shown to keep the
+       figures); wakeup parks for less time; the static sweep skips the direct Newton attempt that never converges
+       from scratch. The fresh-clone CI run of commit edd2fa7 on 2 cores took 56 min 18 s and 108.9 CPU minutes,
+       inside 150, with the sine (18.8 against 12) and function, wakeup and startup (30.2 against 30) over their
+       shares.
+     - ``.ci/run`` prints each item's run time; doc/ci_time.rst; ``ci_time`` in signoff/pending for the two shares.
    * - P2, P3, P5, P6
      - The trim range, trim by resistor taps, the flat-VREF drift and the standby share of the trim path.
      - serious (P2, P3), minor (P5, P6)

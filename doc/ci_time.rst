@@ -1,0 +1,39 @@
+CI on two cores
+===============
+
+We ran ``.ci/run`` once from a fresh clone of commit edd2fa7 on two of the machine's eight cores
+(``taskset -c 0,1 .ci/run``, nothing else running on those cores, so ``nproc`` gave 2 and ``make check`` ran
+``signoff run -j 2``). It finished with exit 0 in 56 min 18 s. The array ended in SIGNOFF PASS and the macro in
+SIGNOFF OPEN, with only switch_sum (0.098 at ff_hot) and cnode_excursion (0.155 V at ss_cold_rhigh) open, both on
+the pending list. The two ``signoff run`` commands took 108.9 CPU minutes (user and system time) in 3299 s of
+wall time. CI's limit is 120 minutes and our aim on two cores 90.
+
+Run time of each item, from each run's files (``python3 -m stadac_measure.run_time``, which ``.ci/run`` prints), one
+ngspice a core:
+
+=====================================================  ======  ========  ======================
+item                                                   runs    minutes   budget ("Cost of proof")
+=====================================================  ======  ========  ======================
+static, 30 seeds at four corners                       120     28.8      30
+model, 30 seeds and the nominal device at ss_cold      31      21.9      30
+sine at tt                                             1       18.8      12, over
+function at four corners                               4       15.4
+startup at four corners                                4       8.8
+wakeup at four corners                                 4       6.0       30 with function and
+                                                                         startup (30.2), over
+power, standby, flow, loop, logic                      9       5.1
+the array's configuration (its rows, DRC, extraction)  122     2.9       10 with the line above
+planted faults (crossed_gates 1.2, miller_small 0.6,   13      2.0       5
+decoder_off_by_one 0.1, strapped_drain 0.1)
+all                                                    308     109.8     150
+=====================================================  ======  ========  ======================
+
+The sine's 18.8 minutes is over its share of 12, and function, wakeup and startup are 0.2 minutes over their 30.
+The whole is inside 150, with 40 minutes left for the bandgap, the trim search and the drawn blocks' rows (the
+plan gives them 33).
+
+The same benches cost more on eight cores with eight runs side by side. In the fresh-clone run of commit 4e64945
+(8 cores, alone on the machine, 28 min 44 s) the static bench took 43.6 minutes against 28.8 here, with a deck
+that has since changed only by ``noopiter`` (2.8 % fewer iterations, see the note on the static sweep). That run's
+157.7 CPU minutes are therefore not a fair measure of the two-core case, and the eight-core figures of this commit
+come from the CI run that follows it.

@@ -48,9 +48,9 @@ line in power-down, so they keep their charge.
 
 ## Results
 
-The figures below come from the fresh-clone `.ci/run` of commit 4e64945 on 8 cores, run alone (`signoff run` on both configurations:
+The figures below come from the fresh-clone `.ci/run` of commit edd2fa7 on 2 cores (`taskset -c 0,1`), run alone (`signoff run` on both configurations:
 SIGNOFF PASS for the array; SIGNOFF OPEN for the macro, every row met but switch_sum and cnode_excursion, which stand open on the pending list), unless another run is named. doc/datasheet.md and the plots were written from
-the same run. The circuit is that of commit 8820582. Every block is simulated from its schematic except the unit array, which is the extracted layout
+the same run. The circuit is that of commit 8820582; the benches' time settings and the model's transition terms came after it. Every block is simulated from its schematic except the unit array, which is the extracted layout
 (capacitance only), in ngspice with the PDK's models. The mismatch rows run seeds 1 to 30 at each of the four
 corners.
 
@@ -66,8 +66,8 @@ corners.
 | dnl, worst of 30 seeds | 0.5 LSB or less | 0.050 to 0.170 LSB (worst ss_cold_rhigh, seed 25) | all four | schematic, extracted array |
 | inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.045 to 0.246 LSB (worst ss_cold_rhigh, seed 20) | all four | schematic, extracted array |
 | weight_error, the array's own row | 0.25 LSB or less (the project's) | 0.117 LSB, worst of 30 seeds | all four | extracted array |
-| model_inl, model against transistors, endpoint INL code by code | 0.2 LSB or less | 0.0009 to 0.0018 LSB over 30 seeds | ss_cold | model from schematic blocks and extracted array |
-| sfdr (stretch), model, 4096-sample 2.29 MHz sine | 56 dBc or more | 64.8 dBc, worst of 30 seeds | ss_cold | model from schematic blocks and extracted array |
+| model_inl, model against transistors, endpoint INL code by code | 0.2 LSB or less | 0.0009 to 0.0017 LSB over 30 seeds | ss_cold | model from schematic blocks and extracted array |
+| sfdr (stretch), model, 4096-sample 2.29 MHz sine | 56 dBc or more | 61.9 dBc, worst of 30 seeds | ss_cold | model from schematic blocks and extracted array |
 | logic_bench, decoder and model in Icarus | 0 failures | 0 of 16119 checks | none | decoder RTL and model |
 | logic_reset, unknown outputs after PD | 0 | 0 | none | decoder RTL and model |
 | flow_route, routing and DRC violations | 0 | 0 | the flow's slow and fast corners | routed decoder |
@@ -79,8 +79,8 @@ The project's own rows, in signoff/stadac.toml:
 |---|---|---|---|
 | sine_target, the sine row's run | 60 dBc or more | 62.7 dBc | tt |
 | switch_margin, on switch's Vsd less Vdsat at code 255 | 0 V or more | 0.030 V (ff_hot) to 0.271 V | all four |
-| switch_sum, least sum of a cell's switch currents through a transition | 0.9 or more | 0.09 (ff_hot) to 0.18, pending | all four |
-| cnode_excursion, common node through a transition | 0.05 V or less | 0.100 to 0.159 V (ss_cold_rhigh), pending | all four |
+| switch_sum, least sum of a cell's switch currents through a transition | 0.9 or more | 0.10 (ff_hot) to 0.17, pending | all four |
+| cnode_excursion, common node through a transition | 0.05 V or less | 0.093 to 0.155 V (ss_cold_rhigh), pending | all four |
 | loop_pm_target | 60 deg or more | 78.1 to 84.3 deg (worst ss_cold) | all four |
 | wakeup_target | 2 us or less | 1.81 us at worst (ss_cold_rhigh) | all four |
 | wakeup_overshoot | 10 % or less | 8.7 % at worst (ss_cold) | all four |
@@ -92,10 +92,10 @@ scheme at work:
 
 | corner | gate crossing | common-node excursion | least switch-current sum | on switch Vsd less Vdsat | array margin | crossing skew | LSB (differential) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.544 V | 0.122 V | 0.14 (cell 19) | 0.145 V | 0.404 V | 40 ps | 3.92 mV |
-| ss_cold | 0.296 V | 0.150 V | 0.18 (cell 14) | 0.103 V | 0.206 V | 61 ps | 4.75 mV |
-| ss_cold_rhigh | 0.315 V | 0.159 V | 0.16 (cell 0) | 0.271 V | 0.280 V | 70 ps | 3.56 mV |
-| ff_hot | 0.825 V | 0.100 V | 0.09 (cell 19) | 0.030 V | 0.465 V | 98 ps | 4.43 mV |
+| tt | 0.542 V | 0.114 V | 0.14 (cell 19) | 0.145 V | 0.404 V | 35 ps | 3.92 mV |
+| ss_cold | 0.297 V | 0.145 V | 0.17 (cell 17) | 0.103 V | 0.206 V | 68 ps | 4.75 mV |
+| ss_cold_rhigh | 0.317 V | 0.155 V | 0.14 (cell 17) | 0.271 V | 0.279 V | 86 ps | 3.56 mV |
+| ff_hot | 0.824 V | 0.093 V | 0.10 (cell 19) | 0.030 V | 0.465 V | 97 ps | 4.43 mV |
 
 Wake-up overshoots its final current by 8.7 % at most (ss_cold).
 
@@ -105,10 +105,32 @@ Outside CI (recorded in doc/ under "Closing runs over corners" and in the note o
 - `make crossings` (commit 8820582, six crossings, nominal device and seeds 1 and 2): every specification row met; phase margin 72.3 deg or more, wake-up 1.63 us at worst with 8.5 % overshoot at worst, so the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold there too. The on switch's margin at full scale falls to 0.015 V on the nominal device and -0.014 V on seed 2 at ff, 1.62 V, 85 C with the resistors low, and the crossing skew at ff, 1.62 V, 85 C reaches 365 ps (resistors high); both are on the pending list (design review S9, S10).
 - `make pdphase` (commit 8820582): no runt clock pulse and no wrong code at eight phases of PD against the clock, at tt and ss_cold; settled within 0.5 LSB 0.96 to 1.13 us after PD falls.
 - `make corners CORNER=ss VDD=1.62 T=-40` was last run on commit 44df053, before the switch on-level.
+- Model against transistors (`make model-check`, nominal device, the sine bench's 512-sample record; recorded in the note on the model bench): the model gives 59.63 dBc against the transistors' 62.69 at tt (-3.06 dB), 60.80 against 61.49 at ss_cold (-0.69 dB) and 58.25 against 62.76 at ff_hot (-4.51 dB), the third harmonic being the largest spur each time. The target of 1 dB is met at ss_cold, where the stretch sfdr row runs, and missed at tt and ff_hot, where the model reads 3 to 4.5 dB worse than the transistors; model_transitions is on the pending list.
 
-That CI run took 28 min 44 s and 157.7 CPU minutes of sign-off runs on 8 cores, against CI's aims of 30 minutes and 150 CPU minutes. By bench, in minutes of run time from each run's files (each run on a core of its own): static 43.6 (120 seeds), sine 26.3, function 25.8, model 23.8 (31 runs), wakeup 15.9, startup 14.0, power 2.6, standby 1.4, flow 0.9, planted faults 0.8, loop 0.3 and the array's rows 3.3. The CI run of commit 364f39e took 66 min 20 s and 345.1 CPU minutes, with three sines run beside it by hand, and that of 64abec1 449.6 CPU minutes, 228 of them in the static bench, whose sweep restarted at nearly every MSB code at ff_hot until the on-level loop's error pair was narrowed (design review S8). The sine's time-out is 90 minutes, with the measured times beside it in signoff/stadac.toml.
+### CI's time
 
-The plots in doc/ were drawn from the folders of the CI run of commit 4e64945 by doc/plots.py, which names the run in each title:
+That CI run took 56 min 18 s on 2 cores, with 108.9 CPU minutes of sign-off runs (the time of `make check`'s two
+`signoff run` commands), against the aims of 90 minutes there and 150 CPU minutes. `.ci/run` prints the run time of
+each bench from each run's files, one ngspice a core. Against the CPU budget of the plan ("Cost of proof"):
+
+| item | runs | minutes | budget |
+|---|---|---|---|
+| sine at tt | 1 | 18.8 | 12, over |
+| function, wakeup and startup at four corners | 12 | 30.2 (15.4, 6.0, 8.8) | 30, over by 0.2 |
+| static, 30 seeds at four corners | 120 | 28.8 | 30 |
+| model, 30 seeds and the nominal device at ss_cold | 31 | 21.9 | 30 |
+| power, standby, loop, flow, logic, the array's rows and its extraction | 9 and 122 | 8.0 | 10 |
+| planted faults | 13 | 2.0 | 5 |
+| all | 308 | 109.8 | 150 |
+
+The transient benches gained most from `xtrtol`: the decoder's XSPICE bridges make ngspice cut the truncation
+tolerance to 1 for the whole circuit, and the decks set it back to 3 (function, sine) or 7 (wakeup, startup), each
+shown to keep the figures (see the note on transient CPU time). A run costs more CPU time on a full machine: the
+static bench, whose deck changed little, took 43.6 minutes in the 8-core CI run of commit 4e64945 with eight runs
+side by side, against 28.8 here. The
+run is recorded in doc/ci_time.rst.
+
+The plots in doc/ were drawn from the folders of the CI run of commit edd2fa7 by doc/plots.py, which names the run in each title:
 linearity.png from every static seed at ss_cold, spectrum.png from the sine at tt above the model's sine of the
 seed with the least SFDR at ss_cold, wakeup.png from the slowest wake-up and loop.png from the least phase margin.
 
@@ -152,7 +174,8 @@ under build/signoff (SIGNOFF_RUNS names another folder) and needs matplotlib, wh
 The project needs these tools on the machine: ngspice 45 or later (with d_cosim), Icarus Verilog, Python 3 with
 pip, Magic and netgen (which the sign-off command runs for DRC, LVS and extraction), OpenROAD-flow-scripts with
 OpenROAD, Yosys and KLayout (FLOW_HOME names its flow folder), and `signoff`, the sign-off command. `make check`
-runs `signoff run` on every configuration in signoff/ and prints each one's wall and CPU time. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+runs `signoff run` on every configuration in signoff/ and prints each one's wall and CPU time, and `.ci/run` then
+prints the run time of each bench, planted fault and cell check (`python3 -m stadac_measure.run_time build/signoff`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 ## Layout of the repository

@@ -223,11 +223,18 @@ module stadac_model #(
         target_n = settled('1);
         start_p = target_p;
         start_n = target_n;
+        keep_prior();
+    end
+
+    task automatic keep_prior();
+        prior_at = switched_at;
         prior_start_p = start_p;
         prior_start_n = start_n;
         prior_target_p = target_p;
         prior_target_n = target_n;
-    end
+        prior_charge_p = charge_p;
+        prior_charge_n = charge_n;
+    endtask
 
     function automatic real follow(input real start, input real target, input real charge, input real now);
         return target + (start - target + charge / tau_settle) * $exp(-(now - switched_at) / tau_settle);
@@ -263,13 +270,7 @@ module stadac_model #(
         from = level_of(previous);
         to = level_of(steered);
         midway = (from + to) / 2;
-        prior_at = switched_at;
-        prior_start_p = start_p;
-        prior_start_n = start_n;
-        prior_target_p = target_p;
-        prior_target_n = target_n;
-        prior_charge_p = charge_p;
-        prior_charge_n = charge_n;
+        keep_prior();
         start_p = follow(start_p, target_p, charge_p, now);
         start_n = follow(start_n, target_n, charge_n, now);
         units = units_between(previous, steered);

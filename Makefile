@@ -17,7 +17,7 @@ ARRAY_SEEDS ?= 2
 corner_name = $(or $(filter $(1),tt ss_cold ss_cold_rhigh ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot))
 AT = $(if $(VDD),--at vdd=$(VDD) --at dvdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all setup build typ corners mc model model-check array crossings pdphase sines flow logic check test stimulus datasheet clean
+.PHONY: all setup build typ corners mc model model-check trim array crossings pdphase sines flow logic check test stimulus datasheet clean
 
 all: build
 
@@ -87,6 +87,15 @@ model-check: build
 	signoff sim signoff/stadac.toml sine model --corner $(CHECK_CORNER) $(AT) --samples 0 -j 2 --out build/model-check/$(CHECK_CORNER) \
 		| tee build/model-check/$(CHECK_CORNER).log
 	$(PYTHON) -m stadac_measure.model compare build/model-check/$(CHECK_CORNER)
+
+# The trim search on 30 seeds at the four corners, then each corner's codes, worst residual and worst drift. The
+# summary runs even where a seed failed or a row is missed, and the target then fails.
+TRIM_CORNERS := tt,ss_cold,ss_cold_rhigh,ff_hot
+
+trim: build
+	signoff sim signoff/stadac.toml trim --corner $(TRIM_CORNERS) --samples 30 -j $(JOBS) --out build/trim \
+		| tee build/trim.log; status=$$?; \
+		$(PYTHON) -m stadac_measure.trim summary build/trim 30 $(TRIM_CORNERS) | tee -a build/trim.log && exit $$status
 
 # DRAWN ARRAY
 build/array/stadac_array.gds: layout/stadac_array.py build/.setup

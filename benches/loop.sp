@@ -7,6 +7,10 @@ stadac reference loop gain, broken at FB with the full array on VBP
 .include ../cells/stadac_swbias.sp
 .include ../cells/stadac_array.sp
 .include ../cells/stadac_switch.sp
+.include ../cells/stadac_refsel.sp
+.include ../cells/stadac_bandgap.sp
+.include ../cells/stadac_bgamp.sp
+.include ../cells/stadac_bgtrim.sp
 
 * POWER-DOWN LOW
 vpd pd_source 0 0
@@ -19,7 +23,7 @@ cinject amp_in inject 1
 vinject inject 0 dc 0 ac 1
 
 * REFERENCE LOOP
-xamp avdd vss amp_in vref vbp pd stadac_refamp
+xamp avdd vss amp_in refin vbp pd stadac_refamp
 xref avdd vss vbp vcasc fb stadac_refcell
 xcas avdd vss vbp vcasc pd stadac_casbias
 
@@ -94,7 +98,17 @@ xsw17 c17 gp17 gn17 ioutp ioutn stadac_switch weight=4
 xsw18 c18 gp18 gn18 ioutp ioutn stadac_switch weight=2
 xsw19 c19 gp19 gn19 ioutp ioutn stadac_switch weight=1
 
+* REFERENCE SELECT
+* refsel = 1 puts the bandgap's output resistance and the selector between the amplifier's input and its reference
+xrefsel dvdd vss pd refsel vref vbg refin pdbg stadac_refsel
+xbg avdd vss pdbg bga bgb bgg bgc bgn stadac_bandgap
+xbgamp avdd vss pdbg bgb bga bgg stadac_bgamp
+xbgtrim avdd vss bgg bgc trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbg stadac_bgtrim
+
 * ESTIMATED WIRE LOADS
+* Reference lines as in stadac_core
+cvbg vbg vss 30f
+crefin refin vss 30f
 * Output lines as in stadac_core. The bias and cell lines come with the extracted array.
 cioutp ioutp vss 0.3p
 cioutn ioutn vss 0.3p
@@ -105,7 +119,7 @@ op
 let tail_vsd = v(avdd) - v(xamp.tail)
 let tail_vdsat = abs(@m.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_margin_v = tail_vsd - tail_vdsat
-let fb_offset_mv = (v(fb) - v(vref)) * 1000
+let fb_offset_mv = (v(fb) - v(refin)) * 1000
 print tail_margin_v fb_offset_mv
 ac dec 20 1 1G
 let loop_gain = -v(fb) / v(amp_in)

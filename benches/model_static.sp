@@ -104,7 +104,8 @@ rqb19 qb19_step qb19 1k
 xdut avdd dvdd vss pd vref q0 q1 q2 q3 q4 q5 q6
 + q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
 + q19 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10
-+ qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 ioutp ioutn stadac_core
++ qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 ioutp ioutn
++ refsel trim0 trim1 trim2 trim3 trim4 trim5 trim6 stadac_core
 
 * SWEEP METHOD
 * Under ngbehavior=hsa ngspice solves each point of a DC sweep as a new operating point from scratch, and the

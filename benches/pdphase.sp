@@ -16,7 +16,8 @@ rpd pd_source pd 1k
 * MACRO
 xdut avdd dvdd vss clk pd vref t0 t1 t2 t3 t4 t5
 + t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
-+ t18 t19 ioutp ioutn stadac_analog
++ t18 t19 ioutp ioutn
++ refsel trim0 trim1 trim2 trim3 trim4 trim5 trim6 stadac_analog
 
 .option klu reltol=3e-3
 

@@ -1,7 +1,7 @@
 .include stadac_core.sp
 
 .subckt stadac_analog AVDD DVDD VSS CLK PD VREF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
-+ IOUTP IOUTN
++ IOUTP IOUTN REFSEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * CLOCK GATE AND RETIMING
 xgate DVDD VSS CLK PD CKG stadac_clkgate
@@ -28,7 +28,8 @@ xff19 DVDD VSS T19 CKG PD Q19 QB19 stadac_retime
 
 * CORE
 xcore AVDD DVDD VSS PD VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19
-+ QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB16 QB17 QB18 QB19 IOUTP IOUTN stadac_core
++ QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB16 QB17 QB18 QB19 IOUTP IOUTN
++ REFSEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 stadac_core
 
 * ESTIMATED WIRE LOADS
 * Clock tree wiring to the 20 flip-flops, about 700 um

@@ -1,9 +1,10 @@
 .subckt stadac_core AVDD DVDD VSS PD VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19
 + QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 QB16 QB17 QB18 QB19 IOUTP IOUTN
++ REFSEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * REFERENCE LOOP
 * FB goes to the non-inverting input because the reference cell inverts from VBP to FB
-xamp AVDD VSS FB VREF VBP PD stadac_refamp
+xamp AVDD VSS FB REFIN VBP PD stadac_refamp
 xref AVDD VSS VBP VCASC FB stadac_refcell
 xcas AVDD VSS VBP VCASC PD stadac_casbias
 
@@ -56,10 +57,20 @@ xsw18 C18 GP18 GN18 IOUTP IOUTN stadac_switch weight=2
 xdrv19 DVDD VSS VL Q19 QB19 GP19 GN19 stadac_swdrv weight=1
 xsw19 C19 GP19 GN19 IOUTP IOUTN stadac_switch weight=1
 
+* ON-CHIP REFERENCE
+* Placed after every other block, so the mismatch draws of the blocks above stay as they were without it
+xrefsel DVDD VSS PD REFSEL VREF VBG REFIN PDBG stadac_refsel
+xbg AVDD VSS PDBG BGA BGB BGG BGC BGN stadac_bandgap
+xbgamp AVDD VSS PDBG BGB BGA BGG stadac_bgamp
+xbgtrim AVDD VSS BGG BGC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VBG stadac_bgtrim
+
 * ESTIMATED WIRE LOADS
 * Plain capacitors: the kit's corner libraries carry no metal wiring capacitor model. The bias and cell lines
 * inside the array come with its extracted netlist.
 * Output lines pass the 20 switch pairs to the pin, about 1.5 mm each
 cioutp IOUTP VSS 0.3p
 cioutn IOUTN VSS 0.3p
+* Reference lines from the bandgap to the selector and on to the amplifier, about 150 um each
+cvbg VBG VSS 30f
+crefin REFIN VSS 30f
 .ends stadac_core

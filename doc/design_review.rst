@@ -231,11 +231,78 @@ findings follow, with the plan's under P.
        inside 150, with the sine (18.8 against 12) and function, wakeup and startup (30.2 against 30) over their
        shares.
      - ``.ci/run`` prints each item's run time; doc/ci_time.rst; ``ci_time`` in signoff/pending for the two shares.
-   * - P2, P3, P5, P6
-     - The trim range, trim by resistor taps, the flat-VREF drift and the standby share of the trim path.
-     - serious (P2, P3), minor (P5, P6)
-     - Open, for the bandgap and trim work; P5 was a correction to the plan's arithmetic.
-     - ``bandgap`` and ``fullscale_trim`` in signoff/pending.
+   * - P2
+     - A trim of TRIM[5:0] at 0.5 % a step spans 31.4 %, less than the untrimmed spread (29 % of sheet resistance,
+       about 1 % a mV of the bandgap amplifier's offset, 0.4 % of the reference amplifier's offset, 0.6 % of the
+       reference cell against the array, the pnp's process shift).
+     - serious
+     - TRIM[6:0] at 0.4 % a step of the middle code, (184 + code) / 64 branch currents, so codes 0 to 127 cover
+       0.74 to 1.25 of the middle. The untrimmed full scale at code 64 spans 0.90 to 1.20 mA over the four corners
+       on the nominal device, which needs codes near 92 and 23. The amplifier's pair is 20/4 nfet_01v8_lvt.
+     - ``trim_residual`` and ``trim_drift`` (the trim bench); ``make trim`` with 30 seeds at every corner, in the
+       note on the trim search.
+   * - P3
+     - Trim by taps of Rref: a short res_high_po segment is mostly head resistance with another tc, so the drift
+       would follow the code and reach about -1.7 % at -40 C.
+     - serious
+     - The trim is in the current domain. Binary legs of the bandgap's output mirror, every one made of the same
+       lvt unit, are switched at their gates; Rout is two segments of Rref's own geometry and carries no switch.
+     - ``trim_drift`` at every corner; the end codes and the middle code, in the note on the trim search.
+   * - P5
+     - A flat VREF leaves 6.4 % of full-scale drift over -40 to 85 C, not 3.3 %.
+     - minor
+     - A correction of the plan's arithmetic. The bandgap's output current, not VREF, is set flat: VREF itself
+       moves 3.5 to 3.9 % over temperature (``bandgap`` deck, ``vref_drift_pct``).
+     - ``bandgap_drift`` at every corner.
+   * - P6
+     - The routed decoder leaves 2.79 uA of standby for the bandgap and the trim path at ff_hot.
+     - minor
+     - The bandgap is parked while PD is high or REFSEL low, every mirror gate at AVDD. The trim switches are
+       seven minimum inverters and pass gates on static inputs.
+     - ``standby_internal`` at ff_hot (standby with REFSEL high).
+   * - R25
+     - At ff_hot a weight 16 cell's gates swing from VL (0.52 V) to 2.03 V and cross at 0.72 to 0.80 V, above the
+       on switch's turn-off, so both switches carry 13 to 35 % of the cell's current at the least instant.
+     - serious
+     - Open, for the crossing work: a swing that stops at a replica off level and a crossing tied to the switch.
+     - ``switch_sum`` and ``cnode_excursion`` in signoff/pending.
+   * - R26
+     - The on-level loop (stadac_swbias) has no bench of its stability; a hand loop-gain run gave 89.6 to 91.6 deg
+       and 0.58 to 2.28 MHz of unity gain, slower than the clock.
+     - serious
+     - Open, for the crossing work: a loop-gain bench of the on-level loop at every corner.
+     - ``onlevel_pm`` in signoff/pending.
+   * - R27
+     - ``make corners CORNER=ss VDD=1.62 T=-40`` was last recorded before the switch on-level, and the records
+       disagree by 0.6 dB without saying why.
+     - minor
+     - Open, for the crossing work, which reruns it with each change of the switching path.
+     - ``crossing_margins`` in signoff/pending.
+   * - R28
+     - CPU minutes from runs under different loads and on different machines do not compare; a slow 2-core machine
+       took 107 min 36 s of CI's 120.
+     - serious
+     - Open: CPU figures as ratios of two runs side by side on one machine, and the static and model benches cut.
+     - ``ci_time`` in signoff/pending.
+   * - R29
+     - stadac_switch.sp still describes the off gate at DVDD and C near 0.78 V at ss_cold, from before VL.
+     - minor
+     - Open, for the crossing work, which rewrites the driver and its comments.
+     - ``crossing_margins`` in signoff/pending.
+   * - Q1 to Q3
+     - An off level VH fed through pfet pull-ups has no drive at ss_cold; a crossing 0.1 V under the turn-off at
+       ss_cold would need the gate at VL; the L=0.35 switch leaks 1.8 % of a weight 16 cell at ff_hot with its gate
+       at C.
+     - serious
+     - Open, for the crossing work: the off level from DVDD clamped at VH, a release margin with a timed fallback,
+       per-weight charge and edge budgets, VH from a replica at 0.1 % leakage.
+     - ``switch_sum`` and ``crossing_margins`` in signoff/pending.
+   * - Q4, Q5
+     - The 10-bit's function, wake-up and start-up would cost about 75 CPU minutes; its binary 2 and 1 cells need
+       switches under the PDK's minimum width.
+     - serious (Q4), minor (Q5)
+     - Open, for the 10-bit array: one transient deck a corner first, minimum width with a longer L.
+     - ``array_10bit`` in signoff/pending.
 
 We found more while this work was done:
 
@@ -323,9 +390,28 @@ We found more while this work was done:
      - Open; the cause has not been looked for. The sines there gave 59.95 and 60.47 dBc, over 58 dBc.
      - ``make crossings`` and ``make sines``, in the record of the closing runs; ``crossing_margins`` in
        signoff/pending.
+   * - S11
+     - The bandgap amplifier's tail, first mirrored from the core's own current, gave the core a second operating
+       point: in the ``bandgap`` deck's temperature sweep at tt the solver found VG near 0.2 V at -40 and -15 C, the
+       pair in triode and 52 uA in the output, because more core current gave the tail more.
+     - serious
+     - The amplifier has its own resistor bias (about 2 uA into a diode, 8 uA in the tail). The sweep then holds
+       one state from -40 to 85 C (see the note on the bandgap).
+     - ``bandgap`` at every corner, whose sweeps solve each point from scratch.
+   * - S12
+     - The reference amplifier's 100/3 input pair couples its tail's movement into REFIN. Through the bandgap's
+       32 kOhm output this rings VREF at start-up and costs phase margin: VREF settles within 0.1 % 1.08 us after a
+       10 ns supply ramp at ss_cold_rhigh (0.42 us with the amplifier on the pin instead), and the reference loop
+       keeps 63.2 to 71.1 deg with the bandgap, against 77.9 to 84.2 deg on the pin.
+     - minor
+     - Open for start-up (two attempts in the note on the bandgap). The loop's margin holds the project's 60 deg.
+     - ``bandgap_start`` (pending) and ``loop_pm_internal`` at every corner.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
 ``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's
 drain strapped to the neighbouring cell's line is one of signoff/array.toml (tests/faults/strapped_drain.patch,
 caught by the array's LVS). The other two wait for the parts they test (the model and the logic bench) and stand in
 signoff/pending.
+
+The bandgap came with its own planted fault: tests/faults/no_startup.patch leaves out the start-up device that pulls
+the mirror gate down. The bandgap then stays at zero current at every corner and ramp, and ``bandgap_up`` fails.

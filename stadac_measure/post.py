@@ -330,7 +330,58 @@ def loop(folder):
     return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
 
 
-BENCHES = {bench.__name__: bench for bench in (static, sine, function, wakeup, startup, standby, power, pdphase, loop)}
+REFERENCE_BAND = 1e-3     # VREF settled within 0.1 % of its final value
+REFERENCE_RECORD = 2.4e-6 # run length after the supplies settle
+
+
+def change_pct(values, reference):
+    """Largest change of values against reference, in percent, as a positive number."""
+    values = np.asarray(values, dtype=float)
+    if reference == 0 or not np.isfinite(reference):
+        raise MeasureError("the reference value is zero or nan")
+    return worst(values / reference - 1) * 100
+
+
+def bandgap(folder):
+    """Output current's drift over temperature against 25 C, line regulation over the supply sweep, loop gain."""
+    temperature = read_wrdata(folder / "temperature.txt", ["current", "vref"])
+    temps, current = temperature["current"]
+    if temps[0] > -40 or temps[-1] < 85:
+        raise MeasureError("the temperature sweep must span -40 to 85 C")
+    at_room = float(np.interp(25.0, temps, current))
+    supply = read_wrdata(folder / "supply.txt", ["current"])["current"]
+    if supply[0][0] > 1.62 + 1e-6 or supply[0][-1] < 1.98 - 1e-6:
+        raise MeasureError("the supply sweep must span 1.62 to 1.98 V")
+    line = (supply[1].max() - supply[1].min()) / np.mean(supply[1]) * 100
+    waves = read_wrdata(folder / "loop.txt", ["real", "imag"])
+    frequency, real = waves["real"]
+    margin, unity = phase_margin(frequency, real + 1j * waves["imag"][1])
+    return {"drift_pct": change_pct(current, at_room),
+            "vref_drift_pct": change_pct(temperature["vref"][1], float(np.interp(25.0, temps, temperature["vref"][1]))),
+            "line_pct": line, "pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
+def bandgap_start(folder):
+    """Time from the supplies reaching their final value to VREF within 0.1 % of its own final value."""
+    waves = read_wrdata(folder / "out.txt", ["vref", "avdd"])
+    time, reference = waves["vref"]
+    supply = waves["avdd"][1]
+    reached = np.flatnonzero(supply >= supply[-1] * (1 - 1e-4))
+    if not len(reached) or reached[0] == 0:
+        raise MeasureError("the supply does not ramp to its final value")
+    start = time[reached[0]]
+    if time[-1] - start < REFERENCE_RECORD - 10e-9:
+        raise MeasureError(f"the run ends {(time[-1] - start) * 1e6:.2f} us after the supplies settle, "
+                           f"short of {REFERENCE_RECORD * 1e6:.1f} us")
+    final = final_level(time, reference)
+    if final <= 0.1:
+        raise MeasureError(f"VREF ends at {final:.3f} V: the bandgap did not start")
+    return {"t_start_us": settling_time(time, reference, start, final, REFERENCE_BAND * final) * 1e6,
+            "vref_v": final}
+
+
+BENCHES = {bench.__name__: bench for bench in (static, sine, function, wakeup, startup, standby, power, pdphase, loop,
+                                                   bandgap, bandgap_start)}
 
 
 def main(arguments):

@@ -542,3 +542,75 @@ def test_startup_refuses_a_run_that_ends_early(tmp_path):
     write_startup(tmp_path, stop=4.0e-6)
     with pytest.raises(MeasureError, match="short of 3.5 us"):
         post.startup(tmp_path)
+
+
+# BANDGAP
+
+def write_columns(path, columns):
+    """Write wrdata's layout: each vector as a pair of columns, the sweep first."""
+    sweep = columns[0]
+    rows = [" ".join(f"{sweep[k]:.9e} {column[k]:.9e}" for column in columns[1:]) for k in range(len(sweep))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_bandgap(folder, current, vref, supply_current, gain_at_dc=1000.0, pole_hz=2e3, second_hz=20e6):
+    temps = np.arange(-40.0, 86.0, 5.0)
+    write_columns(folder / "temperature.txt", [temps, current(temps), vref(temps)])
+    supplies = np.arange(1.62, 1.9801, 0.02)
+    write_columns(folder / "supply.txt", [supplies, supply_current(supplies)])
+    frequency = np.logspace(1, 9, 161)
+    gain = gain_at_dc / ((1 + 1j * frequency / pole_hz) * (1 + 1j * frequency / second_hz))
+    write_columns(folder / "loop.txt", [frequency, gain.real, gain.imag])
+
+
+def test_bandgap_drift_line_and_margin(tmp_path):
+    write_bandgap(tmp_path, lambda t: 16e-6 * (1 - 1e-6 * (t - 25) ** 2), lambda t: 0.5 * (1 + 5e-4 * (t - 25)),
+                  lambda v: 16e-6 * (1 + 0.01 * (v - 1.62)))
+    figures = post.bandgap(tmp_path)
+    assert figures["drift_pct"] == pytest.approx(1e-4 * 65 ** 2, rel=1e-6)
+    assert figures["vref_drift_pct"] == pytest.approx(0.05 * 65, rel=1e-6)
+    assert figures["line_pct"] == pytest.approx(100 * 0.0036 / 1.0018, rel=1e-3)
+    # Two poles, 2 kHz and 20 MHz, with 60 dB of gain: crossover near 2 MHz, phase margin near 84 deg
+    assert figures["ugf_mhz"] == pytest.approx(1.99, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(1.99 / 20)), abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bandgap_drift_takes_the_larger_end_in_either_order(tmp_path, sign):
+    write_bandgap(tmp_path, lambda t: 16e-6 * (1 + sign * 2e-4 * (t - 25) * (t > 25) - sign * 1e-4 * (t - 25) * (t < 25)),
+                  lambda t: 0.5 + 0 * t, lambda v: 16e-6 + 0 * v)
+    assert post.bandgap(tmp_path)["drift_pct"] == pytest.approx(100 * 2e-4 * 60, rel=1e-6)
+
+
+def test_bandgap_refuses_a_short_temperature_sweep(tmp_path):
+    write_bandgap(tmp_path, lambda t: 16e-6 + 0 * t, lambda t: 0.5 + 0 * t, lambda v: 16e-6 + 0 * v)
+    rows = (tmp_path / "temperature.txt").read_text().splitlines()
+    (tmp_path / "temperature.txt").write_text("\n".join(rows[:10]) + "\n")
+    with pytest.raises(MeasureError):
+        post.bandgap(tmp_path)
+
+
+def write_reference_start(folder, tau=100e-9, final=0.5, stop=3.6e-6, reaches=1.1e-6):
+    time = np.linspace(0, stop, 3601)
+    supply = np.clip((time - 0.1e-6) / (reaches - 0.1e-6), 0, 1) * 1.62
+    reference = np.where(time > reaches, final * (1 - np.exp(-(time - reaches) / tau)), 0.0)
+    write_columns(folder / "out.txt", [time, reference, supply])
+
+
+def test_bandgap_start_settles_to_a_tenth_of_a_percent(tmp_path):
+    write_reference_start(tmp_path)
+    figures = post.bandgap_start(tmp_path)
+    assert figures["t_start_us"] == pytest.approx(0.1 * math.log(1000), abs=2e-3)
+    assert figures["vref_v"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_bandgap_start_refuses_a_reference_that_never_starts(tmp_path):
+    write_reference_start(tmp_path, final=0.0)
+    with pytest.raises(MeasureError):
+        post.bandgap_start(tmp_path)
+
+
+def test_bandgap_start_refuses_a_run_that_ends_early(tmp_path):
+    write_reference_start(tmp_path, stop=2.0e-6)
+    with pytest.raises(MeasureError):
+        post.bandgap_start(tmp_path)

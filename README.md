@@ -24,6 +24,7 @@ Icarus and plays the long sine record. doc/datasheet.md is written from the sign
                                               └──────── FB ◄─────────────────────────────────┘
                                    stadac_casbias ─► VCASC to the array and the reference cell
                                    stadac_swbias ──► VL, the on level of every driver
+                                   stadac_bandgap, stadac_bgamp, stadac_bgtrim ─► stadac_refsel ─► VREF (REFSEL high)
 ```
 
 The segmentation is 15 MSB cells of 16 units, 3 NSB cells of 4 units, and binary cells of 2 and 1 units. The
@@ -43,7 +44,9 @@ line in power-down, so they keep their charge.
 | CLK | input | 20 MHz sample clock |
 | D[7:0] | input | code, registered on the rising CLK edge |
 | PD | input | power-down, asynchronous, active high |
-| VREF | input | 0.5 V reference |
+| VREF | input | 0.5 V reference, used while REFSEL is low |
+| REFSEL | input | high selects the on-chip bandgap, low the VREF pin; static, on DVDD |
+| TRIM[6:0] | input | full-scale trim of the on-chip reference, 0.4 % a step; static, on DVDD |
 | IOUTP, IOUTN | output | code × 3.92 uA and the rest, into 500 Ohm and 2 pF each |
 
 ## Results
@@ -98,6 +101,30 @@ scheme at work:
 | ff_hot | 0.824 V | 0.093 V | 0.10 (cell 19) | 0.030 V | 0.465 V | 97 ps | 4.43 mV |
 
 Wake-up overshoots its final current by 8.7 % at most (ss_cold).
+
+### On-chip reference
+
+With REFSEL high a current-mode bandgap on the PDK's vertical pnp replaces the VREF pin. Its current is mirrored,
+through binary trim legs switched at their gates, into a resistor of the reference resistor's own geometry, so the
+full scale keeps no sheet resistance and TRIM[6:0] sets it once, at 25 C and 1.8 V. The bandgap is parked while PD
+is high or REFSEL is low, and every locked row runs on the VREF pin. The figures below come from `signoff sim` on
+the working tree of commit 8277bfc (schematic blocks, extracted array); the note on the bandgap and the note on the
+trim search hold them in full.
+
+| figure | limit (the project's) | figure | corners |
+|---|---|---|---|
+| full scale after the trim, against 1 mA (`trim`) | 0.5 % or less | 0.154 % at worst (ff_hot), codes 18 to 90 | all four, 2 seeds |
+| full-scale drift over -40 to 85 C with the trim code held, at the corner's supply (`trim`) | 1.5 % or less | 0.41 to 1.33 % (worst ss_cold_rhigh) | all four, 2 seeds |
+| untrimmed full scale at the middle code | reported | 0.91 to 1.22 mA | all four, 2 seeds |
+| bandgap current's drift over -40 to 85 C (`bandgap`) | 1.5 % or less | 0.77 to 1.21 % (worst ss_cold) | all four |
+| bandgap loop's phase margin (`bandgap`) | 60 deg or more | 81.3 deg at worst | all four |
+| VREF within 0.1 % after the supply ramps in 10 ns or 1 us (`bandgap_start`) | 1 us or less | 0.54 to 1.08 us, missed at ss_cold_rhigh, pending | all four |
+| reference loop's phase margin with the bandgap (`loop`, refsel = 1) | 60 deg or more | 63.2 deg (ff_hot) to 71.1 deg | all four |
+| wake-up with the bandgap (`wakeup`, refsel = 1) | 3 us or less | 0.76 to 1.68 us | all four |
+| standby with REFSEL high (`standby`, refsel = 1) | 5 uA or less | 2.33 uA | ff_hot |
+| power with the bandgap (`power`, refsel = 1) | 4.2 mW or less | 2.59 mW | tt |
+
+The macro-level rows run at the middle code 64, not at each corner's trimmed code.
 
 Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 
@@ -162,6 +189,7 @@ make check                                    # measurement tests and `signoff r
 make crossings                                # closing runs at the crossings of the ranges, outside CI
 make pdphase                                  # power-down at eight phases of the clock, outside CI
 make sines                                    # the sine at the other corners, the crossings and seeds 1 to 3 at tt, outside CI
+make trim                                     # the trim search on 30 seeds at the four corners, outside CI
 ```
 
 `make typ`, `make model` and `make check` set up what they need on a fresh machine (the Python packages of requirements.txt,

@@ -37,3 +37,31 @@ The same benches cost more on eight cores with eight runs side by side. In the f
 that has since changed only by ``noopiter`` (2.8 % fewer iterations, see the note on the static sweep). That run's
 157.7 CPU minutes are therefore not a fair measure of the two-core case, and the eight-core figures of this commit
 come from the CI run that follows it.
+
+The on-chip reference on eight cores
+====================================
+
+We ran ``.ci/run`` from a fresh clone of commit f275981 (the bandgap, its trim and its rows, four trim seeds a
+corner) on all eight cores, alone on the machine. It took 47 min 40 s and 243.3 CPU minutes of sign-off runs,
+against 37 min 59 s and 244.5 CPU minutes for commit 8277bfc in the issue's own eight-core run, made on another
+machine and not side by side with this one, so the two do not compare closely. It ended in exit 1: the planted
+start-up fault made its bench's post-processing fail instead of printing a figure, which signoff does not count as
+a caught fault. The post-processing now prints the settled VREF when the bandgap does not start; every row was
+otherwise as listed in the README and the notes on the bandgap and the trim search.
+
+The new items in that run, from each run's files (eight runs side by side, so about two to three times their
+two-core CPU time):
+
+================================================  ======  ========
+item                                              runs    minutes
+================================================  ======  ========
+trim, four seeds at four corners                  16      12.3
+wakeup with REFSEL high, four corners             4       about 12 (24.6 for 8 runs)
+power and standby with REFSEL high                2       about 8 (16.1 for 4 runs)
+bandgap_start, four corners, two ramps            8       3.6
+planted fault no_startup                          10      5.7
+loop with REFSEL high, bandgap deck               8       1.1
+================================================  ======  ========
+
+The trim bench took 13.3 CPU minutes for five seeds at four corners on two cores in a separate run (note on the
+trim search), and CI now runs five. No two-core run of this commit has been made.

@@ -375,7 +375,9 @@ def bandgap_start(folder):
                            f"short of {REFERENCE_RECORD * 1e6:.1f} us")
     final = final_level(time, reference)
     if final <= 0.1:
-        raise MeasureError(f"VREF ends at {final:.3f} V: the bandgap did not start")
+        # No settling time exists, so only the level is printed and the start-up row fails for want of a figure
+        print(f"bandgap_start: VREF ends at {final:.3f} V, the bandgap did not start", file=sys.stderr)
+        return {"vref_v": final}
     return {"t_start_us": settling_time(time, reference, start, final, REFERENCE_BAND * final) * 1e6,
             "vref_v": final}
 

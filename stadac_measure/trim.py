@@ -261,7 +261,8 @@ class Bench:
     def trim_points(self, codes):
         """Full scale of each code at the trim condition, one operating point each."""
         settings = [(code, TRIM_VDD) for code in codes]
-        commands = condition_commands() + [line for index, code in enumerate(codes) for line in point_commands(index, code)]
+        commands = condition_commands()
+        commands += [line for index, code in enumerate(codes) for line in point_commands(index, code)]
         self.runs += 1
         output = ngspice(self.folder, f"points_{self.runs}", deck(self.source, self.header, self.netlist, commands))
         return read_points(output, settings)

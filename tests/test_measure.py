@@ -604,10 +604,9 @@ def test_bandgap_start_settles_to_a_tenth_of_a_percent(tmp_path):
     assert figures["vref_v"] == pytest.approx(0.5, rel=1e-6)
 
 
-def test_bandgap_start_refuses_a_reference_that_never_starts(tmp_path):
+def test_bandgap_start_gives_no_time_for_a_reference_that_never_starts(tmp_path):
     write_reference_start(tmp_path, final=0.0)
-    with pytest.raises(MeasureError):
-        post.bandgap_start(tmp_path)
+    assert post.bandgap_start(tmp_path) == {"vref_v": 0.0}
 
 
 def test_bandgap_start_refuses_a_run_that_ends_early(tmp_path):

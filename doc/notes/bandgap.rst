@@ -93,6 +93,13 @@ On the pin the reference loop keeps 81.1, 78.0, 84.2 and 78.9 deg (``loop``, sam
 equal to commit 8277bfc's within 1e-6 LSB, because the new blocks are placed after every other block and leave the
 mismatch draws as they were.
 
+In the fresh-clone CI of commit f275981 every locked row kept its figure but standby, which rose from 2.21 to
+2.33 uA at ff_hot with the new blocks parked, and the reference loop's phase margin, 78.0 against 78.1 deg at
+ss_cold. Six static seeds at ff_hot (5, 6, 8, 13, 24, 25) now reach an operating point only through ngspice's
+transient fallback, where commit 8277bfc needed none on seeds 1 to 6; seed 5's DNL and INL moved by 6e-5 and
+9e-4 LSB. Pull-downs on the parked bandgap's VC and the amplifier's tail and mirror were tried and dropped,
+because they broke seed 3's sweep at ff_hot.
+
 The line regulation is largest at ss_cold, where the current falls by 0.75 % from 1.8 to 1.62 V at -40 C. There
 the branch sources keep 0.44 V of Vsd with about 0.4 V of overdrive, at the edge of saturation.
 
@@ -134,8 +141,9 @@ The trimmed drift
 -----------------
 
 ``make trim`` (see the note on the trim search) misses the 1.5 % drift on 25 of 120 runs, always at -40 C and
-1.62 V at the slow corners, by up to 2.36 %. Two causes are visible. The branch sources keep only about 0.04 V
-over their overdrive there, which costs 0.75 % from 1.8 to 1.62 V on the nominal device, and seeds with a high
-untrimmed current carry a larger PTAT share. Wider units at the same current (lower overdrive, more area for
+1.62 V at the slow corners, by up to 2.36 %, and CI's fifth seed misses at both slow corners (1.61 and 1.54 %).
+Two causes are visible. The branch sources keep only about 0.04 V over their overdrive there, which costs 0.75 % of
+the bandgap's current from 1.8 to 1.62 V on the nominal device, and seeds with a low untrimmed current fall most,
+so their PTAT share is larger. Wider units at the same current (lower overdrive, more area for
 matching) would address both, at twice the gate load on VG and a slower start-up; that is the first attempt to
 make.

@@ -12,8 +12,8 @@ Bench
 
 The bench is a command (``python3 -m stadac_measure.trim``) around one DC deck of the whole ``stadac_core``
 (``benches/trim.sp``): the shared fixture, every driver input steered to IOUTP through 1 kOhm, REFSEL high, and the
-static bench's options (klu, gmin = 1e-10, ``option noopiter``). The command puts its analyses in the control block
-and runs ngspice three times or more, each run with the sign-off tool's ``.spiceinit``:
+static bench's options (reltol = 1e-4, klu, gmin = 1e-10, ``option noopiter``). The command puts its analyses in
+the control block and runs ngspice three times or more, each run with the sign-off tool's ``.spiceinit``:
 
 1. Codes 0, 64 and 127 at 25 C and 1.8 V, one operating point each.
 2. The code at which straight lines between the measured codes reach 1 mA, rounded, and its two neighbours. If the
@@ -27,7 +27,7 @@ A trim takes six or seven operating points at 25 C. Each run sets its supplies o
 ``reset``, then its temperature by ``option temp``, because ``reset`` restores the deck's ``.temp``. Between points
 the code changes by ``alter`` on the fixture's seven trim sources. A reset costs about 2 CPU seconds at ss_cold,
 more than an operating point from scratch (1.1 to 1.5 s), so the first version of the bench, which reset at every
-point, took a third more time for the same figures.
+point, took 1.3 to 1.8 times as long for the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ a row of numbers, from the plot of an earlier point or from an analysis at anoth
 sweep row whose supplies, REFSEL or trim bits are not the ones that were set. ngspice's fallback to a transient
 operating point also fails the run. In a hand run with the fallback's ramp cut to 2 ps it reported success in a
 false state (0.12 mA where code 0 gives 0.75 mA, on a netlist that differed only in the pin's pass gates), so a
-point that needed it is not trusted. The environment
-variable ``STADAC_TRIM_CODE`` holds a given code in place of the search, for one-off runs.
+point that needed it is not trusted. The environment variable ``STADAC_TRIM_CODE`` holds a given code in place of
+the search, for one-off runs.
 
 What we checked in ngspice 45
 -----------------------------
@@ -77,11 +77,13 @@ What we checked in ngspice 45
 Results
 -------
 
-Every figure below comes from the working tree on commit 8277bfc, with the schematic blocks and the extracted array,
-and every run folder holds the same netlist of the blocks.
+Every figure below comes from the schematic blocks with the extracted array, and every run folder holds the same
+netlist of the blocks. The nominal, held-code and five-seed runs ran on the working tree on commit 8277bfc, whose
+changes were then committed as f275981 with no change to a file that the bench reads. The 30-seed run ran on the
+working tree on commit f275981.
 
 Nominal device, ``signoff sim signoff/stadac.toml trim --corner tt,ss_cold,ss_cold_rhigh,ff_hot --samples 0 -j 4
---out /tmp/trim_nominal``:
+--out /tmp/trim_nominal2``:
 
 .. list-table::
    :header-rows: 1
@@ -111,10 +113,15 @@ Nominal device, ``signoff sim signoff/stadac.toml trim --corner tt,ss_cold,ss_co
      - 1.2092
      - 0.9062
      - 1.1560
+   * - ``cpu_ngspice_s``, four runs side by side
+     - 35.7
+     - 41.3
+     - 42.7
+     - 64.0
 
-CI's seeds 1 to 4 on two cores, ``taskset -c 0,1 signoff sim signoff/stadac.toml trim --corner
-tt,ss_cold,ss_cold_rhigh,ff_hot --samples 4 -j 2 --out /tmp/trim_ci4``, summarised by ``python3 -m
-stadac_measure.trim summary /tmp/trim_ci4 4 tt,ss_cold,ss_cold_rhigh,ff_hot``:
+CI's seeds 1 to 5 on two cores, ``taskset -c 0,1 signoff sim signoff/stadac.toml trim --corner
+tt,ss_cold,ss_cold_rhigh,ff_hot --samples 5 -j 2 --out /tmp/trim_ci5``, summarised by ``python3 -m
+stadac_measure.trim summary /tmp/trim_ci5 5 tt,ss_cold,ss_cold_rhigh,ff_hot``:
 
 .. list-table::
    :header-rows: 1
@@ -126,24 +133,25 @@ stadac_measure.trim summary /tmp/trim_ci4 4 tt,ss_cold,ss_cold_rhigh,ff_hot``:
    * - tt
      - 59 to 63
      - 0.150 (3)
-     - 0.896 (1)
+     - 1.205 (5)
    * - ss_cold
      - 18 to 22
-     - 0.109 (4)
-     - 1.485 (4)
+     - 0.177 (5)
+     - 1.614 (5)
    * - ss_cold_rhigh
      - 87 to 92
-     - 0.130 (3)
-     - 1.356 (4)
+     - 0.137 (5)
+     - 1.541 (5)
    * - ff_hot
      - 28 to 31
      - 0.311 (3)
-     - 0.626 (4)
+     - 1.051 (5)
 
-Both rows are met on these seeds. The 16 runs took 13.3 CPU minutes in all (798 s, the sign-off tool's own work
-included), 40.6 to 55.8 CPU seconds of ngspice a run.
+The residual row is met and the drift row is missed, on seed 5 at both slow corners. The 20 runs took 13.3 CPU
+minutes in all (796 s, the sign-off tool's own work included), 29.4 to 50.5 CPU seconds of ngspice a run. The
+same command with six seeds took 17.2 CPU minutes, more than the trim's share of CI, so CI runs five.
 
-Thirty seeds, ``make -o build trim JOBS=4`` (1715 s of wall time, 112 CPU minutes):
+Thirty seeds, ``make -o build trim JOBS=4`` (1486 s of wall time, 93.6 CPU minutes):
 
 .. list-table::
    :header-rows: 1
@@ -175,13 +183,14 @@ Thirty seeds, ``make -o build trim JOBS=4`` (1715 s of wall time, 112 CPU minute
      - 0
 
 The residual is met on every seed, at 0.33 % at most. The drift is missed on 25 of the 120 runs, by up to 2.36 %
-at ss_cold seed 26, always at -40 C. The untrimmed full scale spans 0.874 to 1.244 mA over the 120 runs, so the
-codes stay well inside the range. ngspice's CPU time was 40 to 85 s a run with four runs side by side, the longest
-at ff_hot seed 6.
+at ss_cold seed 26, and always at -40 C. The untrimmed full scale spans 0.874 to 1.244 mA over the 120 runs, so the
+codes stay well inside the range. ngspice took 30.7 to 69.4 CPU seconds a run with four runs side by side, the
+longest at tt seed 22. A full sign-off run of another checkout shared the machine through this run and the last
+three minutes of the five-seed run, so both sets of CPU times lean high.
 
-Codes held on the nominal device, ``STADAC_TRIM_CODE=N signoff sim signoff/stadac.toml trim --corner
-tt,ss_cold,ss_cold_rhigh,ff_hot --samples 0 -j 2 --out /tmp/trim_holdN``, each drift against that code's own full
-scale at 25 C and 1.8 V:
+Codes held on the nominal device, ``STADAC_TRIM_CODE=N taskset -c 2,3 signoff sim signoff/stadac.toml trim
+--corner tt,ss_cold,ss_cold_rhigh,ff_hot --samples 0 -j 2 --out /tmp/trim_hold2_N``, each drift against that
+code's own full scale at 25 C and 1.8 V:
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +228,10 @@ The drift row
 -------------
 
 The trimmed drift at the slow corners is set at -40 C and 1.62 V. On the nominal device the full scale there is
-already 1.49 % (ss_cold) and 1.31 % (ss_cold_rhigh) below its trimmed value, of which 0.2 to 0.45 % is the supply
-step and the rest the temperature. Mismatch adds up to 0.9 % more. Over the seeds the cold change follows the
-untrimmed full scale (correlation 0.65 at tt and 0.75 to 0.78 at the slow corners), and it follows
-``bgamp_input_mv`` only weakly (0.22 to 0.27). As we see it, a seed whose bandgap current comes out high carries a
-larger PTAT share, from the resistor pair, the pnp pair or the branch sources' ratio more than from the
-amplifier's offset. A trim that scales the current cannot take out its slope. No cell was changed for this note,
-and four seeds in CI do not show the miss.
+already 1.49 % (ss_cold) and 1.31 % (ss_cold_rhigh) below its trimmed value, of which about 0.3 % is the supply
+step and the rest the temperature. Mismatch adds up to 0.9 % more. Over the seeds the fall at -40 C is larger
+where the untrimmed full scale is lower (correlation of the signed change with the untrimmed full scale 0.65 at tt
+and 0.75 to 0.78 at the slow corners), and it follows ``bgamp_input_mv`` only weakly (0.22 to 0.32). As we see it,
+a seed whose bandgap current comes out low carries a larger PTAT share, as from a higher R2 or a lower VBE rather
+than from the amplifier's offset, and a trim that scales the current cannot take out its slope. No cell was
+changed for this note.

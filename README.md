@@ -63,9 +63,9 @@ corners.
 | function, settled-sample error | 1 LSB or less | 0.042 to 0.107 LSB (worst tt) | all four | schematic, extracted array |
 | wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.81 to 1.81 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
 | startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.58 to 0.81 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
-| loop_pm, reference loop phase margin | 50 deg or more | 78.1 to 84.3 deg (worst ss_cold) | all four | schematic, extracted array |
+| loop_pm, reference loop phase margin | 50 deg or more | 78.1 to 84.3 deg (worst ss_cold); 78.0 to 84.2 deg with the reference selector (CI of commit f275981) | all four | schematic, extracted array |
 | power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.51 mW | tt | schematic, extracted array, decoder's gate netlist |
-| standby, PD high with the clock running | 5 uA or less | 2.21 uA | ff_hot | schematic, extracted array, decoder's gate netlist |
+| standby, PD high with the clock running | 5 uA or less | 2.21 uA; 2.33 uA with the on-chip reference's blocks parked (fresh-clone CI of commit f275981) | ff_hot | schematic, extracted array, decoder's gate netlist |
 | dnl, worst of 30 seeds | 0.5 LSB or less | 0.050 to 0.170 LSB (worst ss_cold_rhigh, seed 25) | all four | schematic, extracted array |
 | inl, endpoint fit, worst of 30 seeds | 1.0 LSB or less (stretch 0.5) | 0.045 to 0.246 LSB (worst ss_cold_rhigh, seed 20) | all four | schematic, extracted array |
 | weight_error, the array's own row | 0.25 LSB or less (the project's) | 0.117 LSB, worst of 30 seeds | all four | extracted array |
@@ -113,9 +113,9 @@ trim search hold them in full.
 
 | figure | limit (the project's) | figure | corners |
 |---|---|---|---|
-| full scale after the trim, against 1 mA (`trim`) | 0.5 % or less | 0.154 % at worst (ff_hot), codes 18 to 90 | all four, 2 seeds |
-| full-scale drift over -40 to 85 C with the trim code held, at the corner's supply (`trim`) | 1.5 % or less | 0.41 to 1.33 % (worst ss_cold_rhigh) | all four, 2 seeds |
-| untrimmed full scale at the middle code | reported | 0.91 to 1.22 mA | all four, 2 seeds |
+| full scale after the trim, against 1 mA (`trim`) | 0.5 % or less | 0.311 % at worst (ff_hot), codes 18 to 92 | all four, 5 seeds |
+| full-scale drift over -40 to 85 C with the trim code held, at the corner's supply (`trim`) | 1.5 % or less | 0.41 to 1.61 %, missed at ss_cold (1.614 %) and ss_cold_rhigh, pending | all four, 5 seeds |
+| untrimmed full scale at the middle code | reported | 0.874 to 1.244 mA | all four, 30 seeds (`make trim`) |
 | bandgap current's drift over -40 to 85 C (`bandgap`) | 1.5 % or less | 0.77 to 1.21 % (worst ss_cold) | all four |
 | bandgap loop's phase margin (`bandgap`) | 60 deg or more | 81.3 deg at worst | all four |
 | VREF within 0.1 % after the supply ramps in 10 ns or 1 us (`bandgap_start`) | 1 us or less | 0.54 to 1.08 us, missed at ss_cold_rhigh, pending | all four |
@@ -124,7 +124,9 @@ trim search hold them in full.
 | standby with REFSEL high (`standby`, refsel = 1) | 5 uA or less | 2.33 uA | ff_hot |
 | power with the bandgap (`power`, refsel = 1) | 4.2 mW or less | 2.59 mW | tt |
 
-The macro-level rows run at the middle code 64, not at each corner's trimmed code.
+The macro-level rows run at the middle code 64, not at each corner's trimmed code. `make trim` on 30 seeds meets the
+residual on every run (0.33 % at worst) and misses the drift on 25 of 120 runs, by up to 2.36 % at ss_cold, always at
+-40 C and 1.62 V.
 
 Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 

@@ -65,3 +65,10 @@ loop with REFSEL high, bandgap deck               8       1.1
 
 The trim bench took 13.3 CPU minutes for five seeds at four corners on two cores in a separate run (note on the
 trim search), and CI now runs five. No two-core run of this commit has been made.
+
+The fresh-clone ``.ci/run`` of commit 70849ae (five trim seeds, the start-up fault caught by a figure) on all eight
+cores, alone on the machine, ended with exit 0 in 36 min 36 s and 256.2 CPU minutes of sign-off runs: SIGNOFF
+PASS for the array and SIGNOFF OPEN for the macro, with switch_sum, cnode_excursion, bandgap_start and trim_drift
+open on the pending list. Its new items, eight runs side by side: trim 15.7 minutes (20 runs), wakeup 22.0 (8 runs,
+four with REFSEL high), power 7.3 and standby 4.2 (2 runs each), fault no_startup 6.8, bandgap_start 4.4, loop
+1.3 (8 runs), bandgap 0.3. The README's plots and doc/datasheet.md were drawn from this run.

@@ -233,14 +233,18 @@ def wakeup(folder):
             "vbp_slew_v_us": fall_rate(*bias, start) / 1e6}
 
 
-def startup(folder):
-    waves = read_wrdata(folder / "out.txt", ["p", "n", "avdd"])
-    time, positive = waves["p"]
-    supply = waves["avdd"][1]
+def supply_settled(time, supply):
+    """Time at which a supply ramped from 0 V first reaches its final value."""
     reached = np.flatnonzero(supply >= supply[-1] * (1 - 1e-4))
     if not len(reached) or reached[0] == 0:
         raise MeasureError("the supply does not ramp to its final value")
-    return {"t_start_us": settle_from(time, positive, time[reached[0]]) * 1e6}
+    return time[reached[0]]
+
+
+def startup(folder):
+    waves = read_wrdata(folder / "out.txt", ["p", "n", "avdd"])
+    time, positive = waves["p"]
+    return {"t_start_us": settle_from(time, positive, supply_settled(time, waves["avdd"][1])) * 1e6}
 
 
 def average(time, value, start, stop):
@@ -323,11 +327,16 @@ def pdphase(folder):
             "code_errors": errors, "release_periods": first, "t_settle_us": (settled - fall) * 1e6}
 
 
-def loop(folder):
-    waves = read_wrdata(folder / "out.txt", ["real", "imag"])
+def loop_margin(path):
+    """Phase margin in degrees and unity-gain frequency in MHz of a loop gain written as its real and imaginary parts."""
+    waves = read_wrdata(path, ["real", "imag"])
     frequency, real = waves["real"]
     margin, unity = phase_margin(frequency, real + 1j * waves["imag"][1])
     return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
+def loop(folder):
+    return loop_margin(folder / "out.txt")
 
 
 REFERENCE_BAND = 1e-3     # VREF settled within 0.1 % of its final value
@@ -353,23 +362,16 @@ def bandgap(folder):
     if supply[0][0] > 1.62 + 1e-6 or supply[0][-1] < 1.98 - 1e-6:
         raise MeasureError("the supply sweep must span 1.62 to 1.98 V")
     line = (supply[1].max() - supply[1].min()) / np.mean(supply[1]) * 100
-    waves = read_wrdata(folder / "loop.txt", ["real", "imag"])
-    frequency, real = waves["real"]
-    margin, unity = phase_margin(frequency, real + 1j * waves["imag"][1])
     return {"drift_pct": change_pct(current, at_room),
             "vref_drift_pct": change_pct(temperature["vref"][1], float(np.interp(25.0, temps, temperature["vref"][1]))),
-            "line_pct": line, "pm_deg": margin, "ugf_mhz": unity / 1e6}
+            "line_pct": line, **loop_margin(folder / "loop.txt")}
 
 
 def bandgap_start(folder):
     """Time from the supplies reaching their final value to VREF within 0.1 % of its own final value."""
     waves = read_wrdata(folder / "out.txt", ["vref", "avdd"])
     time, reference = waves["vref"]
-    supply = waves["avdd"][1]
-    reached = np.flatnonzero(supply >= supply[-1] * (1 - 1e-4))
-    if not len(reached) or reached[0] == 0:
-        raise MeasureError("the supply does not ramp to its final value")
-    start = time[reached[0]]
+    start = supply_settled(time, waves["avdd"][1])
     if time[-1] - start < REFERENCE_RECORD - 10e-9:
         raise MeasureError(f"the run ends {(time[-1] - start) * 1e6:.2f} us after the supplies settle, "
                            f"short of {REFERENCE_RECORD * 1e6:.1f} us")

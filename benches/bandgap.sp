@@ -12,8 +12,9 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 * LOOP BREAK AT BOTH AMPLIFIER INPUTS
-* The inputs are gates, so the break loads nothing. The inductors close the loop at DC; in AC the capacitor injects
-* on the non-inverting input while the other is held, and the loop gain is the returned difference of VB and VA.
+* The inductors close the loop at DC; in AC the capacitor injects on the non-inverting input while the other is
+* held, and the loop gain is the returned difference of VB and VA. In AC the break leaves the amplifier's gate
+* capacitance off VA and VB (see the note on the loop break).
 lbreakp bgb amp_inp 1G
 lbreakn bga amp_inn 1G
 cinject amp_inp inject 1

@@ -1,4 +1,4 @@
-stadac reference loop gain, broken at FB with the full array on VBP
+stadac reference loop gain, broken at FB by double injection with the full array on VBP
 
 .include fixture.sp
 .include ../cells/stadac_refamp.sp
@@ -17,10 +17,10 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 * LOOP BREAK
-* The inductor closes the loop at DC and opens it in AC, and the capacitor injects the test signal at the amplifier.
-lbreak fb amp_in 1G
-cinject amp_in inject 1
-vinject inject 0 dc 0 ac 1
+* A series voltage source and a shunt current source at FB, each driven in its own AC run, keep every load on FB,
+* the amplifier's input pair among them, and leave the loop closed at DC.
+vinj amp_in fb dc 0 ac 1
+iinj 0 fb dc 0 ac 0
 
 * REFERENCE LOOP
 xamp avdd vss amp_in refin vbp pd stadac_refamp
@@ -56,10 +56,20 @@ let tail_vdsat = abs(@m.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_margin_v = tail_vsd - tail_vdsat
 let fb_offset_mv = (v(fb) - v(refin)) * 1000
 print tail_margin_v fb_offset_mv
+* Voltage run: Tv = -v(FB) / v(amplifier's input)
 ac dec 20 1 1G
-let loop_gain = -v(fb) / v(amp_in)
-let lr = real(loop_gain)
-let li = imag(loop_gain)
-wrdata out.txt lr li
+let tv = -v(fb) / v(amp_in)
+* Current run: Ti = -(current from the reference cell into FB) / (current on into the amplifier's input), the
+* latter flowing into vinj's negative end
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1 1G
+let i_amp = -i(vinj)
+let ti = (1 - i_amp) / i_amp
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata out.txt tv_re tv_im ti_re ti_im
 .endc
 .end

@@ -5,9 +5,37 @@ These runs are made once for a circuit, outside CI, before its corners count as 
 command that made it and the commit it ran on, and each holds the schematic of every block with the extracted
 array (the layout of ``layout/stadac_array.py``, capacitance extracted by the sign-off tool). The sign-off tool
 prints "met on the schematic" for them because only the array is drawn. The figures are copied from what each run
-printed. The first part holds the runs of today's circuit, with the driver's on-level and the decoupled bias lines
-(the note on dynamic linearity); the second the runs of commit 44df053, before those changes, kept for the cases
-that they found.
+printed. The first part holds the reference loop's runs by double injection on today's circuit, the second the
+other runs of the circuit with the driver's on-level and the decoupled bias lines (the note on dynamic linearity),
+and the third the runs of commit 44df053, before those changes, kept for the cases that they found. The phase
+margins of the second and third parts' own runs came from an inductor break that read high, and are left out or
+marked.
+
+Reference loop by double injection, circuit of commit f275981
+-------------------------------------------------------------
+
+The loop bench breaks the loop at FB by double injection (the note on the loop break). ``signoff sim
+signoff/extra/closing.toml loop --corner CROSSINGS --samples 2`` on the working tree of commit 9783234 with that
+bench (the circuit of commit f275981, with the on-chip reference) ran the six crossings of the section below with
+REFSEL low on the nominal device and seeds 1 and 2, and with REFSEL high on the nominal device. ``--at refsel=1
+--samples 2`` added the seeds with REFSEL high at the two crossings at ff and -40 C. Phase margin and unity-gain
+frequency, nominal device first and then the range over the seeds:
+
+================= ================================ ================================
+corner            REFSEL low                       REFSEL high
+================= ================================ ================================
+ss_hot_rlow       70.9 deg, 2.43 MHz; 71.1 to 71.2 59.7 deg, 2.34 MHz
+ss_hot_rhigh      79.7 deg, 2.32 MHz; 80.1 to 80.6 68.0 deg, 2.18 MHz
+ff_low_hot_rlow   71.4 deg, 2.68 MHz; 71.6 to 71.8 60.1 deg, 2.52 MHz
+ff_low_hot_rhigh  78.2 deg, 2.67 MHz; 78.6 to 79.4 66.7 deg, 2.41 MHz
+ff_cold_rlow      60.8 deg, 6.63 MHz; 61.3 to 62.8 50.2 deg, 5.49 MHz; 50.7 to 52.2
+ff_cold_rhigh     56.2 deg, 6.93 MHz; 57.1 to 59.4 48.8 deg, 5.42 MHz; 49.6 to 51.6
+================= ================================ ================================
+
+So ``loop_pm`` (50 deg) holds at every crossing on the VREF pin, and ``loop_pm_target`` (60 deg) is missed at
+ff_cold_rhigh. With the bandgap's output on the amplifier's input the specification's 50 deg is missed at
+ff_cold_rhigh on the nominal device and on seed 2, and the project's 60 deg at both ff_cold crossings and at
+ss_hot_rlow. The pending list holds these cases. Each run took about 10 CPU seconds.
 
 Dynamic-linearity circuit, commit 8820582
 -----------------------------------------
@@ -55,8 +83,9 @@ Crossings of the specification's ranges
 
 ``make crossings JOBS=3`` on commit 8820582 runs loop, static, function, wakeup and startup at the six crossings of
 the earlier section (ss and ff at 1.62 V and 85 C, ff at 1.98 V and -40 C, each with the resistors and capacitors
-low and high), each on its nominal device and on mismatch seeds 1 and 2 (the static sweep on the seeds alone). Over
-the six crossings, the nominal device and both seeds:
+low and high), each on its nominal device and on mismatch seeds 1 and 2 (the static sweep on the seeds alone). Its
+loop runs broke the loop with an inductor, which left the amplifier's input off FB and read up to 16 deg high, so
+the phase margins are those of the section above. Over the six crossings, the nominal device and both seeds:
 
 ================== ============== ============================= =================================
 row                limit          figure                        worst case
@@ -66,15 +95,12 @@ inl                1.0 LSB        0.045 to 0.126 LSB (seeds)    ff_cold_rhigh, s
 function           1 LSB          0.069 to 0.127 LSB            ss_hot_rhigh, seed 1
 wakeup             3 us           0.80 to 1.63 us               ss_hot_rhigh, seed 1
 startup            3 us           0.41 to 0.86 us               ff_cold_rhigh, seed 1
-loop_pm            50 deg         72.3 to 87.0 deg              ff_cold_rhigh, nominal
-loop_pm_target     60 deg         as loop_pm                    ff_cold_rhigh, nominal
 wakeup_target      2 us           as wakeup                     ss_hot_rhigh, seed 1
 wakeup_overshoot   10 %           0 to 8.5 %                    ff_cold_rlow, seed 2
 switch_margin      0 V            -0.014 to 0.266 V             ff_low_hot_rlow, seed 2
 ================== ============== ============================= =================================
 
-So the specification's rows, the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold at every crossing.
-The lowest phase margin is still at ff_cold_rhigh, 72.3 deg against 69.6 deg on commit 44df053. The switch margin
+So the specification's rows, the 2 us wake-up and the 10 % overshoot hold at every crossing. The switch margin
 does not: at ff with 1.62 V and 85 C and the resistors low the on switch keeps 0.015 V of Vsd over Vdsat on the
 nominal device and -0.014 to 0.038 V on the seeds, and at ss with the same supply and temperature 0.006 to
 0.055 V. Those two crossings carry the largest full scale at the lowest supply (1.12 to 1.14 mA, so the output's
@@ -88,49 +114,42 @@ By corner, nominal device first and then the range over seeds 1 and 2:
    :header-rows: 1
 
    * - corner
-     - phase margin, UGF
      - wake-up, overshoot, VBP slew
      - start-up
      - settled error, skew
      - switch margin, array margin
      - DNL, INL (seeds)
    * - ss_hot_rlow
-     - 76.3 deg, 2.44 MHz; 76.3 to 76.4 deg
      - 1.00 us, 6.4 %, 3.16 V/us; 0.94 to 1.00 us
      - 0.49 us; 0.41 to 0.48 us
      - 0.110 LSB, 124 ps; 0.087 to 0.113 LSB, 120 to 207 ps
      - 0.036 V, 0.126 V; 0.006 to 0.055 V, 0.110 to 0.127 V
      - 0.073 to 0.090, 0.045 to 0.088 LSB
    * - ss_hot_rhigh
-     - 86.2 deg, 2.33 MHz; 86.5 to 86.6 deg
      - 1.61 us, 2.3 %, 2.08 V/us; 1.63 us
      - 0.83 us; 0.84 to 0.85 us
      - 0.125 LSB, 131 ps; 0.100 to 0.127 LSB, 126 to 217 ps
      - 0.206 V, 0.211 V; 0.174 to 0.224 V, 0.193 to 0.213 V
      - 0.083 to 0.102, 0.051 to 0.102 LSB
    * - ff_low_hot_rlow
-     - 78.0 deg, 2.69 MHz; 78.0 to 78.1 deg
      - 0.93 us, 0.0 %, 3.32 V/us; 0.94 us
      - 0.47 us; 0.48 to 0.49 us
      - 0.074 LSB, 228 ps; 0.069 to 0.074 LSB, 170 to 303 ps
      - 0.015 V, 0.115 V; -0.014 to 0.038 V, 0.099 to 0.119 V
      - 0.074 to 0.091, 0.046 to 0.089 LSB
    * - ff_low_hot_rhigh
-     - 86.3 deg, 2.71 MHz; 86.6 to 87.0 deg
      - 1.56 us, 0.0 %, 2.19 V/us; 1.57 to 1.58 us
      - 0.84 us; 0.85 us
      - 0.088 LSB, 286 ps; 0.081 LSB, 208 to 365 ps
      - 0.187 V, 0.198 V; 0.156 to 0.211 V, 0.181 to 0.203 V
      - 0.084 to 0.104, 0.052 to 0.104 LSB
    * - ff_cold_rlow
-     - 73.6 deg, 6.84 MHz; 74.0 to 74.8 deg
      - 0.80 us, 8.4 %, 4.74 V/us; 0.80 us
      - 0.52 us; 0.52 to 0.53 us
      - 0.089 LSB, 47 ps; 0.090 to 0.091 LSB, 39 to 64 ps
      - 0.068 V, 0.596 V; 0.038 to 0.091 V, 0.580 to 0.602 V
      - 0.089 to 0.110, 0.054 to 0.110 LSB
    * - ff_cold_rhigh
-     - 72.3 deg, 7.28 MHz; 72.9 to 74.3 deg
      - 1.32 us, 4.2 %, 3.01 V/us; 1.32 us
      - 0.84 us; 0.85 to 0.86 us
      - 0.118 LSB, 49 ps; 0.114 to 0.119 LSB, 38 to 67 ps
@@ -205,8 +224,9 @@ startup      3 us          0.52 to 0.90 us                          ff_low_hot_r
 loop_pm      50 deg        69.6 to 99.5 deg                         ff_cold_rhigh, nominal
 ============ ============= ======================================== =======================
 
-Every row is met at every crossing, and no block stopped working. By corner, nominal device first and then the
-range over seeds 1 and 2:
+Every row is met at every crossing, and no block stopped working. The phase margins of these runs came from the
+inductor break, which left the amplifier's input off FB and read high (the note on the loop break). By corner,
+nominal device first and then the range over seeds 1 and 2:
 
 .. list-table::
    :header-rows: 1

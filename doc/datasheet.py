@@ -40,7 +40,7 @@ PINS = [
     ("CLK", "input", "sample clock, 20 MHz"),
     ("D[7:0]", "input", "code, registered on the rising CLK edge"),
     ("PD", "input", "power-down, asynchronous, active high"),
-    ("VREF", "input", "0.5 V reference, used while REFSEL is low"),
+    ("VREF", "input", "0.5 V reference from a source of 1 kOhm or less, used while REFSEL is low"),
     ("REFSEL", "input", "high selects the on-chip bandgap, low the VREF pin; static, on DVDD"),
     ("TRIM[6:0]", "input", "full-scale trim of the on-chip reference, 0.4 % a step, static, on DVDD"),
     ("IOUTP, IOUTN", "output", "code x 3.92 uA and the rest, into 500 Ohm and 2 pF each"),
@@ -51,6 +51,7 @@ CONDITIONS = [
     ("junction temperature", "-40", "25", "85", "C"),
     ("CLK frequency", "", "20", "20", "MHz"),
     ("VREF", "", "0.5", "", "V"),
+    ("VREF source resistance", "", "", "1", "kOhm"),
     ("load on each output", "", "500 and 2", "", "Ohm and pF"),
 ]
 

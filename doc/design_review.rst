@@ -402,10 +402,16 @@ We found more while this work was done:
      - The reference amplifier's 100/3 input pair couples its tail's movement into REFIN. Through the bandgap's
        32 kOhm output this rings VREF at start-up and costs phase margin: VREF settles within 0.1 % 1.08 us after a
        10 ns supply ramp at ss_cold_rhigh (0.42 us with the amplifier on the pin instead), and the reference loop
-       keeps 63.2 to 71.1 deg with the bandgap, against 77.9 to 84.2 deg on the pin.
+       keeps 57.3 to 66.2 deg with the bandgap, against 69.7 to 76.5 deg on the pin.
      - minor
-     - Open for start-up (two attempts in the note on the bandgap). The loop's margin holds the project's 60 deg.
-     - ``bandgap_start`` (pending) and ``loop_pm_internal`` at every corner.
+     - Open (two attempts on start-up in the note on the bandgap). The loop misses the project's 60 deg at ff_hot.
+     - ``bandgap_start`` and ``loop_pm_internal`` at every corner, both pending.
+   * - S13
+     - The loop bench's inductor break left the amplifier's input off FB (16 kOhm), so phase margin read 5 to 16 deg
+       high.
+     - serious
+     - Double injection at FB (the note on the loop break).
+     - ``loop``; tests/test_measure.py.
 
 The review also named the plan's four planted faults. The Miller capacitor a factor of ten too small is a
 ``[[fault]]`` entry of signoff/stadac.toml (tests/faults/miller_small.patch, caught by ``loop_pm``), and one unit's

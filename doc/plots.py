@@ -17,7 +17,7 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 from stadac_measure import inl_dnl, read_wrdata, stimulus  # noqa: E402
-from stadac_measure.post import LOAD_OHMS, sine_power, static_levels  # noqa: E402
+from stadac_measure.post import LOAD_OHMS, reference_loop_gain, sine_power, static_levels  # noqa: E402
 from stadac_measure.spectrum import line_power  # noqa: E402
 from stadac_measure.worst import read_figures  # noqa: E402
 
@@ -42,9 +42,7 @@ def linearity(runs, worst):
 
 
 def loop(run):
-    waves = read_wrdata(run / "out.txt", ["real", "imag"])
-    frequency, real = waves["real"]
-    gain = real + 1j * waves["imag"][1]
+    frequency, gain = reference_loop_gain(run / "out.txt")
     figure, axes = plot.subplots(2, 1, figsize=SIZE, sharex=True)
     axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), lw=0.8)
     axes[0].axhline(0, color="0.6", lw=0.5)
@@ -53,7 +51,7 @@ def loop(run):
     axes[1].axhline(-180, color="0.6", lw=0.5)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
-    axes[0].set_title(f"Reference loop gain, broken at FB, schematic blocks and extracted array, "
+    axes[0].set_title(f"Reference loop gain by double injection at FB, schematic and extracted array, "
                       f"{run.parent.name}/{run.name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "loop.png", dpi=100)

@@ -17,7 +17,7 @@ from .linearity import inl_dnl
 from .powerdown import pulse_widths, release_errors
 from .settling import settling_time
 from .spectrum import dominant_spur, line_power
-from .stability import phase_margin
+from .stability import double_injection, phase_margin
 from .waves import read_wrdata
 
 LOAD_OHMS = 500.0
@@ -335,8 +335,19 @@ def loop_margin(path):
     return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
 
 
+def reference_loop_gain(path):
+    """Frequency and loop gain of the reference loop from the voltage run's Tv and the current run's Ti."""
+    waves = read_wrdata(path, ["tv_re", "tv_im", "ti_re", "ti_im"])
+    frequency = waves["tv_re"][0]
+    if any(not np.array_equal(frequency, waves[name][0]) for name in waves):
+        raise MeasureError(f"{path}: the voltage and current runs are not on the same frequencies")
+    return frequency, double_injection(waves["tv_re"][1] + 1j * waves["tv_im"][1],
+                                       waves["ti_re"][1] + 1j * waves["ti_im"][1])
+
+
 def loop(folder):
-    return loop_margin(folder / "out.txt")
+    margin, unity = phase_margin(*reference_loop_gain(folder / "out.txt"))
+    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
 
 
 REFERENCE_BAND = 1e-3     # VREF settled within 0.1 % of its final value

@@ -27,3 +27,21 @@ def phase_margin(frequency, loop_gain):
     share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     unity = np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1])))
     return float(180 + phase[k - 1] + share * (phase[k] - phase[k - 1])), float(unity)
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from a series voltage injection and a shunt current injection at one break point.
+
+    voltage_ratio is Tv = -v(return side) / v(forward side) with the voltage source driving, and current_ratio is
+    Ti = -i(from the return side) / i(into the forward side) with the current source driving. The loop gain is
+    Middlebrook's combination T = (Tv Ti - 1) / (Tv + Ti + 2), which Tian and others show keeps every load at the
+    break and the path back through it.
+    """
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape:
+        raise MeasureError("the voltage and current runs need the same points")
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0) or not np.all(np.isfinite(voltage_ratio) & np.isfinite(current_ratio)):
+        raise MeasureError("the injection runs give no loop gain: a ratio is nan or the two cancel")
+    return (voltage_ratio * current_ratio - 1) / denominator

@@ -1,4 +1,7 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,7 +9,10 @@ import pytest
 from stadac_measure import MeasureError, inl_dnl, phase_margin, read_wrdata, settled_error, settling_time, sfdr
 from stadac_measure.post import worst
 from stadac_measure.spectrum import dominant_spur, line_power
+from stadac_measure.stability import double_injection
 from stadac_measure.worst import worst_of
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # LINEARITY
@@ -199,6 +205,39 @@ def test_phase_margin_refuses_a_positive_loop():
 def test_phase_margin_refuses(frequency, gain):
     with pytest.raises(MeasureError):
         phase_margin(frequency, np.asarray(gain, dtype=complex))
+
+
+def test_double_injection_keeps_the_load_at_the_break():
+    # A forward gain A behind an output resistance Zo, into a load Zi: the loop gain is -A Zi / (Zi + Zo), while the
+    # voltage run alone gives Tv = Zo / Zi - A and the current run alone Ti = (1 - A) Zi / Zo.
+    s = 2j * np.pi * np.logspace(2, 9, 300)
+    forward = -100 / (1 + s * 1e-6)
+    output, load = 20e3, 50e3 / (1 + s * 50e3 * 2e-12)
+    ratio = output / load
+    gain = double_injection(ratio - forward, (1 - forward) / ratio)
+    assert np.allclose(gain, -forward * load / (load + output), rtol=1e-9)
+
+
+def test_double_injection_refuses_unequal_runs():
+    with pytest.raises(MeasureError):
+        double_injection(np.ones(3), np.ones(4))
+
+
+def test_double_injection_in_ngspice_gives_the_return_ratio(tmp_path):
+    # The loop bench's break on a loop whose transconductor's return ratio the same deck gives: the sign of the
+    # source's current and the combination are checked in the simulator that the benches use.
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    shutil.copy(CASES / "double_injection.sp", tmp_path)
+    subprocess.run([ngspice, "-b", "double_injection.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    figures = post.loop(tmp_path)
+    expected = post.loop_margin(tmp_path / "return_ratio.txt")
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=1e-4)
+    # The voltage run alone, as a break that drops the load would read it, is far off
+    waves = read_wrdata(tmp_path / "out.txt", ["tv_re", "tv_im", "ti_re", "ti_im"])
+    voltage_only, _ = phase_margin(waves["tv_re"][0], waves["tv_re"][1] + 1j * waves["tv_im"][1])
+    assert abs(voltage_only - figures["pm_deg"]) > 5
 
 
 # READING

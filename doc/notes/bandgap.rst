@@ -74,11 +74,12 @@ with the extracted array where the bench has it, trim code 64.
      - 0.81, 0.60
      - 1.08, 0.78
      - 0.70, 0.56
-   * - reference loop's phase margin with the bandgap (``loop`` at refsel = 1), deg
-     - 65.8
+   * - reference loop's phase margin with the bandgap (``loop`` at refsel = 1, by double injection on the circuit
+       of commit f275981), deg
+     - 60.4
+     - 61.6
      - 66.2
-     - 71.1
-     - 63.2
+     - 57.3
    * - wake-up to code 255 with the bandgap (``wakeup`` at refsel = 1), us (overshoot, %)
      - 1.08 (10.4)
      - 1.23 (11.3)
@@ -88,8 +89,9 @@ with the extracted array where the bench has it, trim code 64.
 At ff_hot with REFSEL high, standby draws 2.33 uA (``standby`` at refsel = 1), and power at tt with REFSEL high is
 2.59 mW against 2.51 mW on the pin (``power`` at refsel = 1), so the bandgap and its trim draw about 80 uW.
 
-On the pin the reference loop keeps 81.1, 78.0, 84.2 and 78.9 deg (``loop``, same run), where commit 8277bfc gave
-81.1, 78.1, 84.3 and 78.9 deg without the selector. The static sweep at ss_cold on seeds 1 and 2 gives DNL and INL
+On the pin the reference loop keeps 72.2, 71.9, 76.5 and 69.7 deg by double injection (the note on the loop break).
+With the loop bench's earlier inductor break, the selector moved these margins by 0.1 deg at most against commit
+8277bfc. The static sweep at ss_cold on seeds 1 and 2 gives DNL and INL
 equal to commit 8277bfc's within 1e-6 LSB, because the new blocks are placed after every other block and leave the
 mismatch draws as they were.
 
@@ -119,7 +121,7 @@ Design failures
 - VREF rung by its load. The reference amplifier's input pair (100/3) couples its tail's movement into REFIN,
   and through the bandgap's 32 kOhm output this rings VREF while the reference loop wakes. At ss_cold_rhigh with
   a 10 ns ramp VREF settles in 1.08 us, against 0.42 us in a diagnostic run with the amplifier's input moved to
-  the pin. The same coupling lowers the reference loop's phase margin with the bandgap to 63 to 71 deg.
+  the pin. The same coupling lowers the reference loop's phase margin with the bandgap to 57 to 66 deg, against 70 to 77 deg on the pin, so the project's 60 deg is missed at ff_hot (pending).
 
 Attempts on the start-up row
 ----------------------------

@@ -129,7 +129,7 @@ W/L 0.42/8: at L = 20 a hand run of the bias blocks at ss_cold stopped in ngspic
 (Pclm negative for that bin), though the sign-off runs with L = 20 did not. The cascode diode
 runs at a sixth more current. Doubling the amplifier's output stage with the capacitor kept the loop's
 unity-gain frequency (5.5 MHz) but cost 128 uA, and without it the phase margin is still 76 to 85 deg at the four
-corners and the two hot crossings, with wake-up at ss_cold_rhigh 1.81 us, so the stage was left as it was.
+corners and the two hot crossings (inductor break, which read high; the note on the loop break), with wake-up at ss_cold_rhigh 1.81 us, so the stage was left as it was.
 
 In the short sine at tt, from the on-level alone to the on-level with the VL capacitor and both lines
 decoupled, the VBP spread at the edges fell from 0.067 to 0.022 mV and the VCASC spread from 0.82 to 0.45 mV,
@@ -170,7 +170,7 @@ The CI run of commit 64abec1 (fresh clone, 8 cores, extracted array, nominal dev
 at tt 62.71 dBc, against 56.86 dBc before and the specification's 56. The CI run of commit 364f39e, with the
 narrow error pair, gave the function bench's figures of the README at the four corners: the on switch keeps
 0.030 V (ff_hot) to 0.271 V of Vsd over Vdsat at full scale and the array 0.206 V (ss_cold) or more, the least
-switch-current sum is 0.09 to 0.18 and the common node moves 0.100 to 0.159 V. Phase margin is 78.1 deg or more,
+switch-current sum is 0.09 to 0.18 and the common node moves 0.100 to 0.159 V. Phase margin is 78.1 deg or more by the inductor break, which read high (the note on the loop break),
 wake-up 1.81 us at worst with 8.7 % overshoot at worst, standby 2.21 uA and power 2.51 mW. Its sine ran past
 the bench's 60-minute time-out because three sines at ss_cold, ss_cold_rhigh and ff_hot ran beside it by hand,
 and those three were stopped by the same time-out. ``make sines JOBS=8`` on commit 8820582 (extracted array; the

@@ -73,7 +73,8 @@ ss_cold_rhigh  92.5      5.39        0.28 V         -0.26 mV     5.6 s
 ff_hot         90.0      5.32        0.82 V         0.74 mV      5.5 s
 ============== ========= =========== ============== ============ ========
 
-The zero holds the loop's phase near -80 degrees through crossover, so the margin is well above the 60 degrees the
+These margins came from the loop bench's first break, an inductor at FB that left the amplifier's input off FB
+and read high (the note on the loop break). The zero holds the loop's phase near -80 degrees through crossover, so the margin is well above the 60 degrees the
 plan aims at for tt. Hand AC runs of the same deck gave a gain margin of 14 to 18 dB. With the Miller capacitor
 drawn a tenth of its area (the planted fault) the margin falls to 11.5, 9.3, 18.7 and 4.5 degrees at the four
 corners, so loop_pm fails at each.

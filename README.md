@@ -44,7 +44,7 @@ line in power-down, so they keep their charge.
 | CLK | input | 20 MHz sample clock |
 | D[7:0] | input | code, registered on the rising CLK edge |
 | PD | input | power-down, asynchronous, active high |
-| VREF | input | 0.5 V reference, used while REFSEL is low |
+| VREF | input | 0.5 V reference from a source of 1 kOhm or less, used while REFSEL is low |
 | REFSEL | input | high selects the on-chip bandgap, low the VREF pin; static, on DVDD |
 | TRIM[6:0] | input | full-scale trim of the on-chip reference, 0.4 % a step; static, on DVDD |
 | IOUTP, IOUTN | output | code × 3.92 uA and the rest, into 500 Ohm and 2 pF each |
@@ -63,7 +63,7 @@ corners.
 | function, settled-sample error | 1 LSB or less | 0.042 to 0.107 LSB (worst tt) | all four | schematic, extracted array |
 | wakeup, PD falling to code 255 within 0.5 LSB | 3 us or less | 0.81 to 1.81 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
 | startup, supplies settled to code 255 within 0.5 LSB | 3 us or less | 0.58 to 0.81 us (worst ss_cold_rhigh) | all four | schematic, extracted array |
-| loop_pm, reference loop phase margin | 50 deg or more | 78.1 to 84.3 deg (worst ss_cold); 78.0 to 84.2 deg with the reference selector (CI of commit f275981) | all four | schematic, extracted array |
+| loop_pm, reference loop phase margin | 50 deg or more | 69.7 to 76.5 deg (worst ff_hot), by double injection at FB (`signoff sim` of the loop bench, circuit of commit f275981) | all four | schematic, extracted array |
 | power at 20 MS/s, 2.29 MHz full-scale sine | 4.2 mW or less | 2.51 mW | tt | schematic, extracted array, decoder's gate netlist |
 | standby, PD high with the clock running | 5 uA or less | 2.21 uA; 2.33 uA with the on-chip reference's blocks parked (fresh-clone CI of commit f275981) | ff_hot | schematic, extracted array, decoder's gate netlist |
 | dnl, worst of 30 seeds | 0.5 LSB or less | 0.050 to 0.170 LSB (worst ss_cold_rhigh, seed 25) | all four | schematic, extracted array |
@@ -84,7 +84,7 @@ The project's own rows, in signoff/stadac.toml:
 | switch_margin, on switch's Vsd less Vdsat at code 255 | 0 V or more | 0.030 V (ff_hot) to 0.271 V | all four |
 | switch_sum, least sum of a cell's switch currents through a transition | 0.9 or more | 0.10 (ff_hot) to 0.17, pending | all four |
 | cnode_excursion, common node through a transition | 0.05 V or less | 0.093 to 0.155 V (ss_cold_rhigh), pending | all four |
-| loop_pm_target | 60 deg or more | 78.1 to 84.3 deg (worst ss_cold) | all four |
+| loop_pm_target | 60 deg or more | 69.7 to 76.5 deg (worst ff_hot), as loop_pm | all four |
 | wakeup_target | 2 us or less | 1.81 us at worst (ss_cold_rhigh) | all four |
 | wakeup_overshoot | 10 % or less | 8.7 % at worst (ss_cold) | all four |
 | model_inl_nominal, the planted fault's short row | 0.2 LSB or less | 0.0010 LSB | ss_cold |
@@ -119,7 +119,7 @@ trim search hold them in full.
 | bandgap current's drift over -40 to 85 C (`bandgap`) | 1.5 % or less | 0.77 to 1.21 % (worst ss_cold) | all four |
 | bandgap loop's phase margin (`bandgap`) | 60 deg or more | 81.3 deg at worst | all four |
 | VREF within 0.1 % after the supply ramps in 10 ns or 1 us (`bandgap_start`) | 1 us or less | 0.54 to 1.08 us, missed at ss_cold_rhigh, pending | all four |
-| reference loop's phase margin with the bandgap (`loop`, refsel = 1) | 60 deg or more | 63.2 deg (ff_hot) to 71.1 deg | all four |
+| reference loop's phase margin with the bandgap (`loop`, refsel = 1, double injection at FB, circuit of commit f275981) | 60 deg or more | 57.3 deg (ff_hot) to 66.2 deg, missed at ff_hot, pending | all four |
 | wake-up with the bandgap (`wakeup`, refsel = 1) | 3 us or less | 0.76 to 1.68 us | all four |
 | standby with REFSEL high (`standby`, refsel = 1) | 5 uA or less | 2.33 uA | ff_hot |
 | power with the bandgap (`power`, refsel = 1) | 4.2 mW or less | 2.59 mW | tt |
@@ -131,7 +131,8 @@ residual on every run (0.33 % at worst) and misses the drift on 25 of 120 runs, 
 Outside CI (recorded in doc/ under "Closing runs over corners" and in the note on dynamic linearity):
 
 - `make sines` (commit 8820582, 13 runs, 69 minutes on 8 cores): SFDR 59.95 dBc at worst (ff, 1.62 V, 85 C, resistors low), 61.49 dBc at ss_cold, 61.79 dBc at ss_cold_rhigh, 62.76 dBc at ff_hot, 60.74 to 63.03 dBc at the crossings and 62.43 to 62.80 dBc on seeds 1 to 3 at tt, against the project's 58 dBc.
-- `make crossings` (commit 8820582, six crossings, nominal device and seeds 1 and 2): every specification row met; phase margin 72.3 deg or more, wake-up 1.63 us at worst with 8.5 % overshoot at worst, so the loop's 60 deg, the 2 us wake-up and the 10 % overshoot hold there too. The on switch's margin at full scale falls to 0.015 V on the nominal device and -0.014 V on seed 2 at ff, 1.62 V, 85 C with the resistors low, and the crossing skew at ff, 1.62 V, 85 C reaches 365 ps (resistors high); both are on the pending list (design review S9, S10).
+- `make crossings` (commit 8820582, six crossings, nominal device and seeds 1 and 2): every specification row met, wake-up 1.63 us at worst with 8.5 % overshoot at worst, so the 2 us wake-up and the 10 % overshoot hold there too. The on switch's margin at full scale falls to 0.015 V on the nominal device and -0.014 V on seed 2 at ff, 1.62 V, 85 C with the resistors low, and the crossing skew at ff, 1.62 V, 85 C reaches 365 ps (resistors high); both are on the pending list (design review S9, S10).
+- The loop bench by double injection at the six crossings (`signoff sim signoff/extra/closing.toml loop`, circuit of commit f275981, nominal device and seeds 1 and 2): on the VREF pin 56.2 deg at worst (ff, 1.98 V, -40 C, resistors high), so the specification's 50 deg holds and the project's 60 deg is missed there; with REFSEL high 48.8 deg at the same crossing, below 50 deg. Both are on the pending list.
 - `make pdphase` (commit 8820582): no runt clock pulse and no wrong code at eight phases of PD against the clock, at tt and ss_cold; settled within 0.5 LSB 0.96 to 1.13 us after PD falls.
 - `make corners CORNER=ss VDD=1.62 T=-40` was last run on commit 44df053, before the switch on-level.
 - Model against transistors (`make model-check`, nominal device, the sine bench's 512-sample record; recorded in the note on the model bench): the model gives 59.63 dBc against the transistors' 62.69 at tt (-3.06 dB), 60.80 against 61.49 at ss_cold (-0.69 dB) and 58.25 against 62.76 at ff_hot (-4.51 dB), the third harmonic being the largest spur each time. The target of 1 dB is met at ss_cold, where the stretch sfdr row runs, and missed at tt and ff_hot, where the model reads 3 to 4.5 dB worse than the transistors; model_transitions is on the pending list.

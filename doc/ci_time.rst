@@ -71,4 +71,13 @@ cores, alone on the machine, ended with exit 0 in 36 min 36 s and 256.2 CPU minu
 PASS for the array and SIGNOFF OPEN for the macro, with switch_sum, cnode_excursion, bandgap_start and trim_drift
 open on the pending list. Its new items, eight runs side by side: trim 15.7 minutes (20 runs), wakeup 22.0 (8 runs,
 four with REFSEL high), power 7.3 and standby 4.2 (2 runs each), fault no_startup 6.8, bandgap_start 4.4, loop
-1.3 (8 runs), bandgap 0.3. The README's plots and doc/datasheet.md were drawn from this run.
+1.3 (8 runs), bandgap 0.3.
+
+The fresh-clone ``.ci/run`` of commit 7ff8435 (the loop bench broken by double injection, two AC runs where it had
+one) on all eight cores, alone on the machine, ended with exit 0 in 29 min 1 s and 206.2 CPU minutes of sign-off
+runs: SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, with switch_sum, cnode_excursion,
+loop_pm_internal, bandgap_start and trim_drift open on the pending list. The loop's 8 runs took 1.8 minutes
+against 1.3, and its planted fault's 6 runs 1.2 minutes. The other items took 12 to 27 % less than in the run of
+commit 70849ae with the same decks (static 61.9 against 75.5 minutes, model 35.6 against 45.8), so the machine
+was less loaded than then, and the two runs do not compare closely. The README's plots and doc/datasheet.md were
+drawn from this run.

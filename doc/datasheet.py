@@ -91,15 +91,15 @@ def read_values(path):
 def summarise(entries, spec):
     """Worst, typical and best figure of one row, with where the worst was found.
 
-    The worst is the one nearest the limit. Typical is the figure at tt, or the median of the tt seeds, or where a
-    row runs at other corners only, the median of all.
+    The worst is the one nearest the limit. Typical is the figure at tt, or the median of the tt seeds or of tt's runs
+    at the row's conditions, or where a row runs at other corners only, the median of all.
     """
     if not entries:
         raise DatasheetError(f"{spec['name']}: no figures")
     lower_is_better = "max" in spec
     ordered = sorted(entries, key=lambda entry: entry[1], reverse=lower_is_better)
     worst, best = ordered[0], ordered[-1]
-    typical_set = [value for where, value in entries if where == "tt" or where.startswith("tt sample")]
+    typical_set = [value for where, value in entries if where == "tt" or where.startswith("tt ")]
     typical = statistics.median(typical_set or [value for _, value in entries])
     return {"worst": worst[1], "where": worst[0], "typical": typical, "best": best[1], "count": len(entries)}
 
@@ -213,8 +213,8 @@ def write(runs):
     lines += ["", "## Characteristics", "",
               f"Every figure below comes from the sign-off runs of {run_name(runs)} (`signoff run` on "
               "signoff/stadac.toml and signoff/array.toml). The worst figure is the one nearest its limit, over every "
-              "corner and seed that the row runs, and the typical one is that at tt (the median of its seeds where "
-              "the row has seeds). Corners: tt is tt, 1.8 V, 25 C; ss_cold is ss, 1.62 V, -40 C with the resistors "
+              "corner and seed that the row runs, and the typical one is that at tt (the median of its seeds or "
+              "conditions where the row has several). Corners: tt is tt, 1.8 V, 25 C; ss_cold is ss, 1.62 V, -40 C with the resistors "
               "and capacitors low; ss_cold_rhigh is the same with them high; ff_hot is ff, 1.98 V, 85 C with them "
               "low.", ""]
     lines += characteristics(runs)

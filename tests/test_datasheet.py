@@ -35,6 +35,11 @@ def test_typical_of_a_row_without_tt_is_the_median_of_all():
     assert row["typical"] == 0.02
 
 
+def test_typical_of_a_row_at_its_own_conditions_is_the_tt_run():
+    row = datasheet.summarise([("tt refsel=1", 60.4), ("ss_cold refsel=1", 61.6), ("ff_hot refsel=1", 57.3)], LOWER)
+    assert row["typical"] == 60.4
+
+
 def test_no_figures_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.summarise([], UPPER)

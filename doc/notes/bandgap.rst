@@ -91,9 +91,8 @@ At ff_hot with REFSEL high, standby draws 2.33 uA (``standby`` at refsel = 1), a
 
 On the pin the reference loop keeps 72.2, 71.9, 76.5 and 69.7 deg by double injection (the note on the loop break).
 With the loop bench's earlier inductor break, the selector moved these margins by 0.1 deg at most against commit
-8277bfc. The static sweep at ss_cold on seeds 1 and 2 gives DNL and INL
-equal to commit 8277bfc's within 1e-6 LSB, because the new blocks are placed after every other block and leave the
-mismatch draws as they were.
+8277bfc. The static sweep at ss_cold on seeds 1 and 2 gives DNL and INL equal to commit 8277bfc's within 1e-6 LSB,
+because the new blocks are placed after every other block and leave the mismatch draws as they were.
 
 In the fresh-clone CI of commit f275981 every locked row kept its figure but standby, which rose from 2.21 to
 2.33 uA at ff_hot with the new blocks parked, and the reference loop's phase margin, 78.0 against 78.1 deg at
@@ -121,7 +120,8 @@ Design failures
 - VREF rung by its load. The reference amplifier's input pair (100/3) couples its tail's movement into REFIN,
   and through the bandgap's 32 kOhm output this rings VREF while the reference loop wakes. At ss_cold_rhigh with
   a 10 ns ramp VREF settles in 1.08 us, against 0.42 us in a diagnostic run with the amplifier's input moved to
-  the pin. The same coupling lowers the reference loop's phase margin with the bandgap to 57 to 66 deg, against 70 to 77 deg on the pin, so the project's 60 deg is missed at ff_hot (pending).
+  the pin. The same coupling lowers the reference loop's phase margin with the bandgap to 57 to 66 deg, against
+  70 to 77 deg on the pin, so the project's 60 deg is missed at ff_hot (pending).
 
 Attempts on the start-up row
 ----------------------------

@@ -160,7 +160,7 @@ static bench, whose deck changed little, took 43.6 minutes in the 8-core CI run 
 side by side, against 28.8 here. The
 run is recorded in doc/ci_time.rst.
 
-The plots in doc/ were drawn from the folders of the CI run of commit edd2fa7 by doc/plots.py, which names the run in each title:
+The plots in doc/ and doc/datasheet.md were drawn from the folders of the fresh-clone CI run of commit 7ff8435 on 8 cores by doc/plots.py and doc/datasheet.py, and each plot names its run in its title:
 linearity.png from every static seed at ss_cold, spectrum.png from the sine at tt above the model's sine of the
 seed with the least SFDR at ss_cold, wakeup.png from the slowest wake-up and loop.png from the least phase margin.
 

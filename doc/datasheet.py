@@ -214,9 +214,9 @@ def write(runs):
               f"Every figure below comes from the sign-off runs of {run_name(runs)} (`signoff run` on "
               "signoff/stadac.toml and signoff/array.toml). The worst figure is the one nearest its limit, over every "
               "corner and seed that the row runs, and the typical one is that at tt (the median of its seeds or "
-              "conditions where the row has several). Corners: tt is tt, 1.8 V, 25 C; ss_cold is ss, 1.62 V, -40 C with the resistors "
-              "and capacitors low; ss_cold_rhigh is the same with them high; ff_hot is ff, 1.98 V, 85 C with them "
-              "low.", ""]
+              "conditions where the row has several). Corners: tt is tt, 1.8 V, 25 C; ss_cold is ss, 1.62 V, -40 C "
+              "with the resistors and capacitors low; ss_cold_rhigh is the same with them high; ff_hot is ff, 1.98 V, "
+              "85 C with them low.", ""]
     lines += characteristics(runs)
     lines += ["", "Noise is not quoted: ngspice has no periodic noise analysis, and its devices are silent in "
               "transient.", "", "## Plots", ""]

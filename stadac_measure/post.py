@@ -327,12 +327,17 @@ def pdphase(folder):
             "code_errors": errors, "release_periods": first, "t_settle_us": (settled - fall) * 1e6}
 
 
+def margin_figures(frequency, loop_gain):
+    """Phase margin in degrees and unity-gain frequency in MHz, as the loop benches print them."""
+    margin, unity = phase_margin(frequency, loop_gain)
+    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
 def loop_margin(path):
-    """Phase margin in degrees and unity-gain frequency in MHz of a loop gain written as its real and imaginary parts."""
+    """Margin figures of a loop gain written as its real and imaginary parts."""
     waves = read_wrdata(path, ["real", "imag"])
     frequency, real = waves["real"]
-    margin, unity = phase_margin(frequency, real + 1j * waves["imag"][1])
-    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+    return margin_figures(frequency, real + 1j * waves["imag"][1])
 
 
 def reference_loop_gain(path):
@@ -346,8 +351,7 @@ def reference_loop_gain(path):
 
 
 def loop(folder):
-    margin, unity = phase_margin(*reference_loop_gain(folder / "out.txt"))
-    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+    return margin_figures(*reference_loop_gain(folder / "out.txt"))
 
 
 REFERENCE_BAND = 1e-3     # VREF settled within 0.1 % of its final value
